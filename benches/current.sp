@@ -11,14 +11,22 @@ gigtune auxiliary supply current in operation
 .include ../spice/gigtune_core.spice
 .include gigtune_xfmr.spice
 
-* store pins apart, so the auxiliary pin is read alone
-vsdrv vstore_drv 0 {vdd}
-vspa vstore_pa 0 {vdd}
-vsaux vstore_aux 0 {vdd}
-vdig vdig 0 {vdig}
+* supply pins apart, so the auxiliary pin and the logic rail are read alone
+vspa vspa_s 0 {vdd}
+lspa vspa_s vspa_w 1n
+rspa vspa_w vstore_pa 0.2
+vsaux vsaux_s 0 {vdd}
+lsaux vsaux_s vsaux_w 1n
+rsaux vsaux_w vstore_aux 0.2
+vddrv vddrv_s 0 {vdig}
+lddrv vddrv_s vddrv_w 1n
+rddrv vddrv_w vdig_drv 0.2
+vdig vdig_s 0 {vdig}
+ldig vdig_s vdig_w 1n
+rdig vdig_w vdig 0.2
 
-vrfp rfp_s 0 pulse(0 1.2 0 40p 40p {0.5/f0-40p} {1/f0})
-vrfn rfn_s 0 pulse(1.2 0 0 40p 40p {0.5/f0-40p} {1/f0})
+vrfp rfp_s 0 pulse(0 {vdig} 0 40p 40p {0.5/f0-40p} {1/f0})
+vrfn rfn_s 0 pulse({vdig} 0 0 40p 40p {0.5/f0-40p} {1/f0})
 rrfp rfp_s rfin_p 50
 rrfn rfn_s rfin_n 50
 vclk clk_s 0 pulse(0 {vdig} 15.625n 1n 1n 14.625n 31.25n)
@@ -37,7 +45,7 @@ iiref 0 iref 12u
 rshunt iref 0 1meg
 
 * The comparator has its own rail pin here, so its share of VDIG is read without the logic.
-xcore rfin_p rfin_n en0 en1 en2 pd iref vdig vstore_drv vstore_pa vstore_aux 0 pri_p pri_n det ref ibc
+xcore rfin_p rfin_n en0 en1 en2 pd iref vdig vdig_drv vstore_pa vstore_aux 0 pri_p pri_n det ref ibc
 + gigtune_core
 xcmp ref det clk32 ibc vdig 0 cmp gigtune_cmp
 xcw1 cmp 0 cparasitic c=10f

@@ -10,7 +10,7 @@ VDG vdig 0 {vdig}
 VPD pdsrc 0 0
 RPD pdsrc pd 1k
 
-XB pd vstore 0 ib1 ib2 ib3 ibc vb gigtune_bias
+XB pd vstore 0 ib1 ib2 ib3 ibc vb bn bp gigtune_bias
 XMC ibc ibc vdig vdig sg13_lv_pmos w=10u l=0.5u ng=2
 
 * trim current with its shunt

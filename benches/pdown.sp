@@ -13,15 +13,21 @@ gigtune store current in power-down
 .include ../spice/gigtune.spice
 .include gigtune_xfmr.spice
 
-* store pins, one source for all three
-vstore vstore_drv 0 {vdd}
-rpa vstore_drv vstore_pa 1m
-raux vstore_drv vstore_aux 1m
-vdig vdig 0 {vdig}
+* store pins from one source, the rails from another, each pin through 1 nH and 0.2 ohm
+vstore vstore 0 {vdd}
+lspa vstore vspa_w 1n
+rspa vspa_w vstore_pa 0.2
+lsaux vstore vsaux_w 1n
+rsaux vsaux_w vstore_aux 0.2
+vrail vrail 0 {vdig}
+ldig vrail vdig_w 1n
+rdig vdig_w vdig 0.2
+lddrv vrail vddrv_w 1n
+rddrv vddrv_w vdig_drv 0.2
 
-* the LO buffer keeps running while the macro is down
-vrfp rfp_s 0 pulse(0 1.2 0 40p 40p {0.5/f0-40p} {1/f0})
-vrfn rfn_s 0 pulse(1.2 0 0 40p 40p {0.5/f0-40p} {1/f0})
+* the LO buffer and the loop clock keep running while the macro is down
+vrfp rfp_s 0 pulse(0 {vdig} 0 40p 40p {0.5/f0-40p} {1/f0})
+vrfn rfn_s 0 pulse({vdig} 0 0 40p 40p {0.5/f0-40p} {1/f0})
 rrfp rfp_s rfin_p 50
 rrfn rfn_s rfin_n 50
 vclk clk_s 0 pulse(0 {vdig} 15.625n 1n 1n 14.625n 31.25n)
@@ -33,14 +39,16 @@ rpd pd_s pd 1k
 iiref 0 iref 12u
 rshunt iref 0 1meg
 
-xdut rfin_p rfin_n clk32 pd iref vdig vstore_drv vstore_pa vstore_aux 0 pri_p pri_n gigtune
+xdut rfin_p rfin_n clk32 pd iref vdig vdig_drv vstore_pa vstore_aux 0 pri_p pri_n gigtune
 xload pri_p pri_n sec_p sec_n gigtune_xfmr
 
 * Leakage is taken from a transient over whole carrier and clock periods, since a failed
 * operating point would become a transient one and could leave a latch undecided.
 .options xtrtol=7
-.save i(vstore)
+.save i(vstore) i(vrail)
 .tran 20p 100n
 .meas tran istore avg i(vstore) from=37.5n to=100n
+.meas tran irail avg i(vrail) from=37.5n to=100n
 .meas tran istore_ua param='-istore*1e6'
+.meas tran irail_ua param='-irail*1e6'
 .end

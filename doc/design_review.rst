@@ -42,8 +42,8 @@ at a corner.
        gates gives 14.6 %.
      - high
      - No fix reaches 15 %. Gated unit segments replace series switches, and off segments stop
-       toggling. Two attempts are recorded in the design notes (8.5 % at 2.0 V, open loop). The row
-       stays binding and open.
+       toggling. Three attempts are recorded in the design notes; the third, the lv drive chain,
+       gives about 11 % at 1.5 V in open loop. The row stays binding and open.
      - loop bench ``eff_pct`` at 1.5 V, with ``pdrv_mw``, ``pstage_mw`` and ``paux_mw`` printed apart
    * - R4
      - Series MIMs at ff, 2.5 V, code 111 carried the stage's 1.25 V mean as DC plus 2.5 to 3.0 V of
@@ -72,9 +72,9 @@ at a corner.
      - At ss, -20 C, 1.5 V the sum of thresholds is about 1.55 V, so a self-biased input stage fed
        with a 0.3 V carrier has a gain below one.
      - high
-     - The carrier is a 0 to 1.2 V square per side from the LO buffer. The driver still stops
-       switching at 1.5 V, at tt as well as ss, because hv inverters have no gain left at 2.45 GHz
-       there. Open, with the attempts in the design notes.
+     - The carrier is a 0 to 1.2 V square per side from the LO buffer. hv inverters had no gain left
+       at 2.45 GHz on a 1.5 V store, so the chain is now sg13_lv on the 1.2 V rail (G rows below),
+       and it switches at every corner.
      - ``benches/drv_edges.sp`` at ss (row ``driver_edges``)
    * - R8
      - 15 closed-loop points of about 15 CPU-minutes each, in two waves on 8 cores, used the whole CI
@@ -87,24 +87,27 @@ at a corner.
      - A slow part at 85 C and 1.5 V has 13 to 14 ohm of switch resistance, so code 111 gives about
        10 dBm and the loop has no code left. The locked corners pair slow only with -20 C.
      - high
-     - The case holds and is worse: the first cut gives no output at 1.5 V at any temperature,
-       because the driver stops switching. Open.
+     - With the lv drive, code 111 gives 11.87 dBm at ss, 85 C, 1.5 V with cap wcs and 10.60 dBm
+       with cap bcs. Open, and the closed loop has not been run there.
      - openloop bench by hand at ss, 85 C, 1.5 V
    * - S2
      - Comparator noise of a tenth of the detector step gives a false "below" about once in 75,000
        decisions at 2.5 V. The loop then steps up and never steps back.
      - high
      - Detector and comparator noise together must stay under 1/40 of the smallest detector step
-       (280 uV for the 11 mV top step at tt). The comparator's estimate is 205 uV at worst; the
-       detector's share is not estimated yet.
-     - ``benches/cmp_noise.sp`` (row ``comparator_noise``, an estimate from .noise)
+       (280 uV for the 11.3 mV step of the ss trim table). Together they are 224 to 243 uV, an
+       estimate from .noise, and six sigma of it is under 0.05 dB.
+     - ``benches/det_noise.sp`` (rows ``noise_budget`` and ``noise_trip_share``),
+       ``benches/cmp_noise.sp`` (row ``comparator_noise``)
    * - S3
      - The trim table is swept on the core and detector alone, so the comparator's offset is never
        trimmed and a 10 mV offset moves the trip by 0.3 dB.
      - high
-     - Not fixed. The offset sigma is 2.3 mV from five seeds, so 3 sigma is about 0.23 dB and exceeds
-       the budget alone. Trimming through the comparator is the intended fix.
-     - ``benches/cmp_decide.sp`` at mismatch seeds, and the mismatch rows of the loop bench
+     - The trim reads the reference through the comparator: the first code above the trip is held
+       while IREF ramps under a tester clock, and the flip gives the offset that the reference
+       then carries.
+     - loop bench (``cmp_offset_mv``) and its mismatch rows, ``make trimcheck`` (three trimmed
+       mismatch samples, outside CI)
    * - S4
      - A weak-inversion peak follower reads below the crest by a term that grows with temperature,
        which the DC replica lacks, so a trim at 27 C drifts by -0.26 dB cold and +0.29 dB hot.
@@ -112,3 +115,65 @@ at a corner.
      - R_REF is rppd in series with rhigh, about -630 ppm/K in all. The trip stays within 0.03 dB
        from -20 to 85 C at tt with one trim.
      - ``benches/det_temp.sp`` at -20, 27 and 85 C with one fixed IREF (row ``trip_temperature``)
+
+Review of the gate-drive change
+-------------------------------
+
+The first cut showed that an sg13_hv inverter chain cannot switch at 2.45 GHz from a 1.5 V store,
+so the drive moved to an sg13_lv chain on the 1.2 V rail, with every hv switch gate AC-coupled and
+biased from the store. The change was reviewed in the same way before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - Off segments had their gates pulled to VSS or the store while R_b still tied them to BN or
+       BP, so BN and BP were loaded by about a milliampere a gate and collapsed at code 000.
+     - high
+     - The bias end of each segment's R_b is a local line, switched between BN and VSS (NMOS gates)
+       or BP and the store (PMOS gates). BN and BP have 60 pF each and their own buffers. The
+       selectors are lv devices in each line's own bias domain, because hv pass devices between
+       BP and the store have no overdrive at 1.5 V.
+     - ``benches/bias_step.sp`` (rows ``gate_bias_step_n`` and ``gate_bias_step_p``),
+       ``benches/unit_step.sp`` and the loop bench at every corner
+   * - G2
+     - The shared lv chain kept toggling with the carrier in power-down, which alone would have
+       broken a 1 uA limit counted on the rail.
+     - high
+     - PD stops the chain's first stage and every gated stage. The power-down row is the store
+       pins alone and the rail's current is printed beside it.
+     - ``benches/pdown.sp`` at ff, 85 C, 2.5 V with the carrier running (``istore_ua`` and
+       ``irail_ua``)
+   * - G3
+     - With the biases near threshold the gates had little overdrive at ss, 85 C, 1.5 V, and the
+       drive and stage together left efficiency at about 16 % with no margin.
+     - medium
+     - Biases sit about 0.2 to 0.37 V above the replica threshold at every corner and the off level
+       stays more than 0.1 V below threshold. Code 111 gives at least 11 dBm at ss, 85 C, 1.5 V
+       with either capacitor extreme. Efficiency is not met (efficiency attempt 3 in the design
+       notes).
+     - ``benches/openloop.sp`` at ss, 85 C, 1.5 V (``make crossed``), loop bench ``eff_pct`` at
+       1.5 V at every corner
+   * - G4
+     - A newly enabled unit restores its gate bias through R_b behind the level shifter, so at the
+       decision 15.6 ns after the code change its gates were short of their bias and the detector
+       read low.
+     - medium
+     - R_b(C_c + C_gate) is 1.8 ns and the level shifter flips in 1.7 ns at ss, -20 C. The
+       remaining error comes from BP, which sinks the unit's gate charge through a loop of a few
+       MHz. Open.
+     - ``benches/unit_step.sp`` at ss (row ``unit_gate_bias``), ``benches/ls_flip.sp`` (rows
+       ``level_shifter_rise`` and ``level_shifter_fall``, 3 ns)
+   * - G5
+     - At ff, 2.5 V, code 111 the primary peaks near 4 V against the substrate terminals of the
+       resistors on it.
+     - medium
+     - The DC resistors on the primary sit over a well held at the stage's mean (node MID). The
+       largest voltage across any device is 3.14 V.
+     - stress bench at ff, 2.5 V, every code, every device of the core (row ``device_stress``)

@@ -11,19 +11,32 @@ PARENTS = ["spice/gigtune_tmn.spice", "spice/gigtune_core.spice", "spice/gigtune
 BENCH_PARTS = ["benches/gigtune_xfmr.spice"]
 
 
-# Store pins, rail and carrier as the macro's benches feed them; vsup and vrail are deck parameters.
-SOURCES = """* store pins, one source each so that every share of the store power reads alone
-vsdrv vstore_drv 0 {vsup}
-vspa vstore_pa 0 {vsup}
-vsaux vstore_aux 0 {vsup}
-vdig vdig 0 {vrail}
+# Supply pins, rails and carrier as the macro's benches feed them; vsup and vrail are deck parameters.
+SOURCES = """* store pins and the 1.2 V rails, one source each so that every share reads alone
+* Each pin comes through 1 nH of bond wire and 0.2 ohm of store resistance.
+vspa vspa_s 0 {vsup}
+lspa vspa_s vspa_w 1n
+rspa vspa_w vstore_pa 0.2
+vsaux vsaux_s 0 {vsup}
+lsaux vsaux_s vsaux_w 1n
+rsaux vsaux_w vstore_aux 0.2
+vdig vdig_s 0 {vrail}
+ldig vdig_s vdig_w 1n
+rdig vdig_w vdig 0.2
+vddrv vddrv_s 0 {vrail}
+lddrv vddrv_s vddrv_w 1n
+rddrv vddrv_w vdig_drv 0.2
 
-* carrier from the 1.2 V LO buffer
-vrfp rfp_s 0 pulse(0 1.2 0 40p 40p {0.5/f0-40p} {1/f0})
-vrfn rfn_s 0 pulse(1.2 0 0 40p 40p {0.5/f0-40p} {1/f0})
+* carrier from the LO buffer on the 1.2 V rail
+vrfp rfp_s 0 pulse(0 {vrail} 0 40p 40p {0.5/f0-40p} {1/f0})
+vrfn rfn_s 0 pulse({vrail} 0 0 40p 40p {0.5/f0-40p} {1/f0})
 rrfp rfp_s rfin_p 50
 rrfn rfn_s rfin_n 50
 """
+
+# Store shares of the efficiency: the 1.2 V rails are made from the store by the patch's own
+# regulator, so their current is counted at the store voltage.
+SUPPLIES = {"stage": "vspa", "aux": "vsaux", "dig": "vdig", "drv": "vddrv"}
 
 
 class BenchError(RuntimeError):

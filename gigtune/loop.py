@@ -1,9 +1,10 @@
 """Loop bench: the production trim at 2.0 V and 27 C, then the whole macro in closed loop from power-down release.
 
 The trim runs the core in open loop through the eight codes and reads the table of detector voltage
-against code. It sets IREF so that the reference equals the detector voltage at the trip power, read
-between the two codes that bracket it. The closed loop then runs at the corner's supply and temperature
-with that IREF, as a part on the tester would.
+against code. It then holds the first code above the trip, ramps IREF with the comparator clocked by
+the tester, and takes the comparator's offset from the flip, so that the reference it sets is the
+detector voltage at the trip power as the comparator sees it. The closed loop then runs at the
+corner's supply and temperature with that IREF, as a part on the tester would.
 """
 
 import sys
@@ -17,10 +18,20 @@ R_LOAD = 100.0
 TRIP_DBM = 11.6
 WINDOW_DBM = (11.0, 13.0)
 
-# trim sweep
-LEAD_NS = 30
-CODE_NS = 12
+# trim table
+LEAD_NS = 40
+CODE_NS = 16
 IREF_LOW, IREF_HIGH = 8e-6, 16e-6
+
+# offset ramp, decided on the falling edges of a 125 MHz tester clock
+RAMP_LEAD_NS = 40
+TESTER_PERIOD_NS = 8
+RAMP_DECISIONS = 24
+# The peak detector creeps up for about 100 ns after a code change, while the table reads it
+# 16 ns after the step, as the loop's first decision does. The held code's DET therefore ends
+# 20 to 35 mV above its table value, and the ramp reaches well above it.
+RAMP_RANGE_V = (-6e-3, 42e-3)
+CMP_READ_NS = 3
 
 # closed loop
 RELEASE_NS = 20
@@ -28,13 +39,14 @@ LOOP_NS = 780
 TRACK_PERIODS = 12
 FINAL_NS = 20
 TICK = 31.25e-9
+LOOP_CLOCK = "pulse(0 {vrail} 15.625n 1n 1n 14.625n 31.25n)"
 
-# IREF of the nominal typical part after its own trim: 10.43 uA from this bench at tt, 2.0 V,
-# no mismatch sample (schematic)
+# IREF of the nominal typical part after its own trim, from this bench at tt, 2.0 V with no
+# mismatch sample (schematic); it gives the printed spread before trim.
 IREF_TYPICAL = 10.43e-6
 
-# The trim deck places the core, comparator and logic at the top level in the same order as the
-# gigtune subcircuit, so that a mismatch sample draws the same devices in both runs.
+# The trim decks place the core, comparator and logic at the top level in the same order as the
+# gigtune subcircuit, so that a mismatch sample draws the same devices in every run.
 SHARED = """.include "{header}"
 .include "{netlist}"
 {includes}
@@ -43,12 +55,13 @@ SHARED = """.include "{header}"
 
 {sources}
 
-* loop clock, 32 MHz, rising edges at 31.25 ns steps
-vclk clk_s 0 pulse(0 {{vrail}} 15.625n 1n 1n 14.625n 31.25n)
+* loop or tester clock
+vclk clk_s 0 {clock}
 rclk clk_s clk32 100
 
 * XSPICE bridges make ngspice cut trtol to 1, which costs 1.7 times the time points; the
-* RF edges are then resolved no better, so the default is restored.
+* RF edges are then resolved no better, so the default is restored. A 20 ps step ran 15 %
+* faster, but the rejected steps it brought sent Icarus back in time ("time reversal").
 .options xtrtol=7
 
 * power-down and trim current
@@ -58,17 +71,14 @@ iiref 0 iref {iref}
 rshunt iref 0 1meg
 """
 
-TRIM = """* gigtune trim, eight codes in open loop at 2.0 V and 27 C
+TRIM = """* gigtune trim at 2.0 V and 27 C, {purpose}
 """ + SHARED + """
-* codes 000 to 111, one per slot after the settling start
-ven0 en0_s 0 pulse(0 {{vrail}} {first_edge} 1n 1n {{{code}-1n}} {{2*{code}}})
-ven1 en1_s 0 pulse(0 {{vrail}} {second_edge} 1n 1n {{2*{code}-1n}} {{4*{code}}})
-ven2 en2_s 0 pulse(0 {{vrail}} {third_edge} 1n 1n {{4*{code}-1n}} {{8*{code}}})
+{codes}
 ren0 en0_s en0 1k
 ren1 en1_s en1 1k
 ren2 en2_s en2 1k
 
-xcore rfin_p rfin_n en0 en1 en2 pd iref vdig vstore_drv vstore_pa vstore_aux 0 pri_p pri_n det ref ibc
+xcore rfin_p rfin_n en0 en1 en2 pd iref vdig vdig_drv vstore_pa vstore_aux 0 pri_p pri_n det ref ibc
 + gigtune_core
 xcmp ref det clk32 ibc vdig 0 cmp gigtune_cmp
 xlogic clk32 pd cmp code0 code1 code2 vdig 0 gigtune_logic
@@ -77,17 +87,27 @@ xcw1 code1 0 cparasitic c=30f
 xcw2 code2 0 cparasitic c=30f
 xload pri_p pri_n sec_p sec_n gigtune_xfmr
 
-.save v(sec_p) v(sec_n) v(det) v(ref)
+.save {saves}
 .tran 10p {stop}
 .end
 """
 
+TABLE_CODES = """* codes 000 to 111, one per slot after the settling start
+ven0 en0_s 0 pulse(0 {{vrail}} {first_edge} 1n 1n {{{code}-1n}} {{2*{code}}})
+ven1 en1_s 0 pulse(0 {{vrail}} {second_edge} 1n 1n {{2*{code}-1n}} {{4*{code}}})
+ven2 en2_s 0 pulse(0 {{vrail}} {third_edge} 1n 1n {{4*{code}-1n}} {{8*{code}}})"""
+
+HELD_CODE = """* the first code above the trip, held
+ven0 en0_s 0 {bit0}
+ven1 en1_s 0 {bit1}
+ven2 en2_s 0 {bit2}"""
+
 LOOP = """* gigtune closed loop from power-down release
 """ + SHARED + """
-xdut rfin_p rfin_n clk32 pd iref vdig vstore_drv vstore_pa vstore_aux 0 pri_p pri_n gigtune
+xdut rfin_p rfin_n clk32 pd iref vdig vdig_drv vstore_pa vstore_aux 0 pri_p pri_n gigtune
 xload pri_p pri_n sec_p sec_n gigtune_xfmr
 
-.save v(sec_p) v(sec_n) i(vsdrv) i(vspa) i(vsaux) i(vdig) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.cmp)
+.save v(sec_p) v(sec_n) {currents} v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.cmp)
 .tran 10p {stop}
 .end
 """
@@ -97,17 +117,22 @@ def _whole_periods(seconds):
     return np.floor(seconds * F0 + 1e-9) / F0
 
 
-def trim(corner, includes):
-    """Open-loop table at 2.0 V and 27 C; returns (power dBm per code, detector per code, REF line)."""
+def _trim_deck(corner, includes, **fields):
+    return TRIM.format(sources=bench.SOURCES, header=corner.header, netlist=corner.netlist, includes=includes,
+                       vdd=2.0, vdig="{vdig}", temp=27, pd_start=0, pd_edge="1n", pd_after="2n", pd_end=0, **fields)
+
+
+def trim_table(corner, includes):
+    """Open-loop table at 2.0 V and 27 C; returns (power dBm per code, detector per code, REF at the two IREF levels)."""
     code = CODE_NS * 1e-9
     lead = LEAD_NS * 1e-9
     stop = lead + 8 * code
     half = lead + 4 * code
-    deck = TRIM.format(sources=bench.SOURCES, header=corner.header, netlist=corner.netlist, includes=includes, vdd=2.0, vdig="{vdig}", temp=27,
-                       pd_start=0, pd_edge="1n", pd_after="2n", pd_end=0,
-                       iref=f"pwl(0 {IREF_LOW} {half - 1e-9} {IREF_LOW} {half} {IREF_HIGH})",
-                       code=f"{CODE_NS}n", first_edge=f"{lead + code}", second_edge=f"{lead + 2 * code}",
-                       third_edge=f"{lead + 4 * code}", stop=f"{stop}")
+    codes = TABLE_CODES.format(code=f"{CODE_NS}n", first_edge=f"{lead + code}", second_edge=f"{lead + 2 * code}",
+                               third_edge=f"{lead + 4 * code}")
+    deck = _trim_deck(corner, includes, purpose="eight codes in open loop", clock=LOOP_CLOCK, codes=codes,
+                      iref=f"pwl(0 {IREF_LOW} {half - 1e-9} {IREF_LOW} {half} {IREF_HIGH})",
+                      saves="v(sec_p) v(sec_n) v(det) v(ref)", stop=f"{stop}")
     raw = corner.folder / "trim.raw"
     bench.run(deck, corner.folder, "trim", minutes=30, raw=raw)
     waves = rawfile.read(raw)
@@ -121,12 +146,41 @@ def trim(corner, includes):
     return measure.dbm(powers), np.array(detectors), references
 
 
+def comparator_offset(corner, includes, code, detector, references):
+    """REF minus DET at which the comparator flips, from an IREF ramp at the given code."""
+    period = TESTER_PERIOD_NS * 1e-9
+    lead = RAMP_LEAD_NS * 1e-9
+    stop = lead + (RAMP_DECISIONS + 1) * period
+    irefs = [measure.line_through(IREF_LOW, references[0], IREF_HIGH, references[1], detector + offset)
+             for offset in RAMP_RANGE_V]
+    clock = f"pulse(0 {{vrail}} {period / 2} 100p 100p {period / 2 - 100e-12} {period})"
+    held = HELD_CODE.format(**{f"bit{bit}": "{vrail}" if code >> bit & 1 else 0 for bit in range(3)})
+    deck = _trim_deck(corner, includes, purpose=f"comparator offset at code {code:03b}", clock=clock, codes=held,
+                      iref=f"pwl(0 {irefs[0]} {lead} {irefs[0]} {stop} {irefs[1]})",
+                      saves="v(det) v(ref) v(cmp)", stop=f"{stop}")
+    raw = corner.folder / "offset.raw"
+    bench.run(deck, corner.folder, "offset", minutes=20, raw=raw)
+    waves = rawfile.read(raw)
+    t = waves["time"]
+    decide = period * np.arange(np.ceil(lead / period) + 1, np.floor(stop / period) + 1) + 50e-12
+    decide = decide[decide + CMP_READ_NS * 1e-9 < stop]
+    # DET carries the crest ripple and the latch's kickback, so each level is REF minus DET over
+    # the two carrier periods before the decision, read through a straight line fitted to the ramp.
+    window = 2 / F0
+    difference = waves["v(ref)"] - waves["v(det)"]
+    levels = np.array([measure.mean(t, difference, when - window, when) for when in decide])
+    levels = np.polyval(np.polyfit(decide, levels, 1), decide)
+    below = np.interp(decide + CMP_READ_NS * 1e-9, t, waves["v(cmp)"]) > corner.vdig / 2
+    return measure.flip_point(levels, below)
+
+
 def closed_loop(corner, includes, iref):
     release = RELEASE_NS * 1e-9
     stop = release + LOOP_NS * 1e-9
+    currents = " ".join(f"i({source})" for source in bench.SUPPLIES.values())
     deck = LOOP.format(sources=bench.SOURCES, header=corner.header, netlist=corner.netlist, includes=includes, vdd=corner.vdd,
-                       vdig="{vdig}", temp=corner.temp, pd_start="{vrail}", pd_edge=f"{release}",
-                       pd_after=f"{release + 1e-9}", pd_end=0, iref=f"{iref}", stop=f"{stop}")
+                       vdig="{vdig}", temp=corner.temp, clock=LOOP_CLOCK, pd_start="{vrail}", pd_edge=f"{release}",
+                       pd_after=f"{release + 1e-9}", pd_end=0, iref=f"{iref}", currents=currents, stop=f"{stop}")
     raw = corner.folder / "loop.raw"
     bench.run(deck, corner.folder, "loop", minutes=40, raw=raw)
     waves = rawfile.read(raw)
@@ -135,8 +189,8 @@ def closed_loop(corner, includes, iref):
     final = (stop - _whole_periods(FINAL_NS * 1e-9), stop)
 
     p_out = measure.power(t, v_load, R_LOAD, *final)
-    supplies = {name: -corner.vdd * measure.mean(t, waves[f"i(vs{name})"], *final) for name in ("drv", "pa", "aux")}
-    p_store = sum(supplies.values())
+    shares = {name: -corner.vdd * measure.mean(t, waves[f"i({source})"], *final) for name, source in bench.SUPPLIES.items()}
+    p_store = sum(shares.values())
     if p_store <= 0:
         raise bench.BenchError("the store delivers no power in the final window")
 
@@ -149,9 +203,8 @@ def closed_loop(corner, includes, iref):
         "locked": locked,
         "eff_pct": 100 * p_out / p_store,
         "code": int(codes[-1]),
-        "pdrv_mw": supplies["drv"] * 1e3,
-        "pstage_mw": supplies["pa"] * 1e3,
-        "paux_mw": supplies["aux"] * 1e3,
+        "pstore_mw": p_store * 1e3,
+        **{f"p{name}_mw": watts_ * 1e3 for name, watts_ in shares.items()},
         "h3_dbc": measure.harmonic_dbc(t, v_load, F0, *final),
     }
 
@@ -168,17 +221,21 @@ def closed_loop(corner, includes, iref):
 def main():
     corner = bench.Corner()
     includes = bench.includes(bench.PARENTS + bench.BENCH_PARTS)
-    power_dbm, detector, references = trim(corner, includes)
+    power_dbm, detector, references = trim_table(corner, includes)
     for index, (level, volts) in enumerate(zip(power_dbm, detector)):
         print(f"trim code {index:03b}: {level:6.2f} dBm  det {volts:.4f} V")
     det_trip = measure.trip_level(power_dbm, detector, TRIP_DBM)
-    iref = measure.line_through(IREF_LOW, references[0], IREF_HIGH, references[1], det_trip)
+    above, _ = measure.settle_code(power_dbm, detector, det_trip)
+    offset = comparator_offset(corner, includes, above, detector[above], references)
+    print(f"comparator flips {offset * 1e3:.2f} mV above DET at code {above:03b}")
+
+    iref = measure.line_through(IREF_LOW, references[0], IREF_HIGH, references[1], det_trip + offset)
     if not 0 < iref < 100e-6:
         raise bench.BenchError(f"trim gives IREF {iref * 1e6:.2f} uA, outside the source's range")
     typical_ref = references[0] + (IREF_TYPICAL - IREF_LOW) * (references[1] - references[0]) / (IREF_HIGH - IREF_LOW)
-    _, pretrim = measure.settle_code(power_dbm, detector, typical_ref)
+    _, pretrim = measure.settle_code(power_dbm, detector, typical_ref - offset)
     figures = closed_loop(corner, includes, iref)
-    figures |= {"pretrim_dbm": pretrim, "iref_ua": iref * 1e6, "det_trip_v": det_trip,
+    figures |= {"pretrim_dbm": pretrim, "iref_ua": iref * 1e6, "det_trip_v": det_trip, "cmp_offset_mv": offset * 1e3,
                 "range_trim_db": float(power_dbm[-1] - power_dbm[0])}
     bench.report(figures)
 

@@ -181,3 +181,27 @@ def line_through(x0, y0, x1, y1, y):
     if y1 == y0:
         raise MeasureError("the two points have the same level, so the line gives no answer")
     return x0 + (y - y0) * (x1 - x0) / (y1 - y0)
+
+
+def flip_point(levels, decisions):
+    """The level at which a comparator's decision changes, halfway between the two decisions around it.
+
+    levels holds the input difference at each decision of a monotonic ramp, and decisions the
+    comparator's answers. Exactly one change is allowed, and it may not fall on the first decision.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.size < 2 or decisions.shape != levels.shape:
+        raise MeasureError("a flip needs a decision for every level, and at least two")
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("a ramp level is nan or inf")
+    steps = np.diff(levels)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("the ramp is not monotonic")
+    if decisions.dtype != bool:
+        raise MeasureError("decisions must be true or false")
+    changes = np.flatnonzero(decisions[1:] != decisions[:-1])
+    if changes.size != 1:
+        raise MeasureError(f"the decision changes {changes.size} times along the ramp, not once")
+    after = changes[0] + 1
+    return 0.5 * (levels[after - 1] + levels[after])

@@ -5,7 +5,7 @@ import sys
 from gigtune import bench, measure, netlist
 
 CODE_NS = 20
-CORE_NETS = ("rfin_p rfin_n en0 en1 en2 pd iref vdig vstore_drv vstore_pa vstore_aux 0 pri_p pri_n det ref ibc").split()
+CORE_NETS = ("rfin_p rfin_n en0 en1 en2 pd iref vdig vdig_drv vstore_pa vstore_aux 0 pri_p pri_n det ref ibc").split()
 
 DECK = """* gigtune core stress, eight codes in open loop
 .include "{header}"

@@ -1,107 +1,128 @@
 * gigtune_bank: series capacitor bank with gated unit segments
-.subckt gigtune_bank D_P D_N EN0 EN1 EN2 ENB0 ENB1 ENB2 OUT_P OUT_N PRI_P PRI_N VSTORE VSS
+.subckt gigtune_bank DN0_P DP0_P DN0_N DP0_N DN1_P DP1_P DN1_N DP1_N DN2_P DP2_P DN2_N DP2_N BN BP
++ ENS0 ENS1 ENS2 ENSB0 ENSB1 ENSB2 OUT_P OUT_N PRI_P PRI_N VSTORE VSS
+
+* resistor well at the stage mean
+* The primary peaks near 4 V at ff, 2.5 V, code 111, so every resistor that touches it or a
+* floating plate sits over a well held at the mean of OUT_P and OUT_N (MID) rather than VSS.
+XRMP OUT_P MID MID rhigh w=0.5u l=16u b=0   ; about 50 kohm
+XRMN OUT_N MID MID rhigh w=0.5u l=16u b=0   ; about 50 kohm
+XCM MID VSS cap_cmim w=20u l=20u   ; 0.6 pF
 
 * fixed capacitor, P side
-XCFP OUT_P PRI_P cap_cmim w=25.17u l=25.17u   ; C_F 0.95 pF
-XRFP OUT_P PRI_P VSS rhigh w=0.5u l=16u b=0   ; about 50 kohm, primary mean
+XCFP OUT_P PRI_P cap_cmim w=25.69u l=25.69u   ; C_F 0.99 pF
+XRFP OUT_P PRI_P MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, primary mean
 
-* unit 0, P side, 0.135 pF
-XMU0PPD GPU0P D_P SNU0P VSS sg13_hv_nmos w=31.5u l=0.45u ng=7   ; pull-up gate fall
-XMU0PPE SNU0P EN0 VSS VSS sg13_hv_nmos w=62.9u l=0.45u ng=13   ; enable foot, static gate
-XMU0PPU GPU0P D_P VSTORE VSTORE sg13_hv_pmos w=78.7u l=0.40u ng=16   ; pull-up gate rise
-XMU0PPH GPU0P EN0 VSTORE VSTORE sg13_hv_pmos w=1.00u l=0.40u ng=1   ; holds pull-up off
-XMU0PNU SPU0P ENB0 VSTORE VSTORE sg13_hv_pmos w=75.0u l=0.40u ng=16   ; enable head, static gate
-XMU0PND GNU0P D_P SPU0P VSTORE sg13_hv_pmos w=37.5u l=0.40u ng=8   ; pull-down gate rise
-XMU0PNF GNU0P D_P VSS VSS sg13_hv_nmos w=9.00u l=0.45u ng=2   ; pull-down gate fall
-XMU0PNH GNU0P ENB0 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1   ; holds pull-down off
-XMU0PP X0P GPU0P VSTORE VSTORE sg13_hv_pmos w=74.1u l=0.40u ng=15   ; R_p 139.0 ohm at 1.5 V
-XMU0PN X0P GNU0P VSS VSS sg13_hv_nmos w=35.6u l=0.45u ng=8   ; R_n 87.0 ohm at 1.5 V
-XCU0P PRI_P X0P cap_cmim w=9.49u l=9.49u   ; C_u x 1
-XRU0P X0P OUT_P VSS rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
-XCWX0P X0P VSS cparasitic c=10f   ; 50 um plate strap at 0.2 fF/um
+* unit 0, P side, 0.14 pF
+XM0PN X0P GN0P VSS VSS sg13_hv_nmos w=114.3u l=0.45u ng=25   ; 48.1 ohm at ss, 85 C
+XM0PP X0P GP0P VSTORE VSTORE sg13_hv_pmos w=300.0u l=0.40u ng=67   ; 58.7 ohm at ss, 85 C
+XC0PN DN0_P GN0P cap_cmim w=24.98u l=24.98u   ; 0.94 pF, 6.5 x gate
+XC0PP DP0_P GP0P cap_cmim w=34.58u l=34.58u   ; 1.79 pF, 6.5 x gate
+XR0PN GN0P NL0 VSS rppd w=1.00u l=6.31u b=0   ; 1667 ohm, 1.8 ns
+XR0PP GP0P PL0 VSS rppd w=1.00u l=3.29u b=0   ; 870 ohm, 1.8 ns
+XCU0P PRI_P X0P cap_cmim w=9.66u l=9.66u   ; C_u x 1
+XRU0P X0P OUT_P MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
+XCWX0P X0P VSS cparasitic c=10f   ; 50 um plate strap
 
-* unit 1, P side, 0.270 pF
-XMU1PPD GPU1P D_P SNU1P VSS sg13_hv_nmos w=62.9u l=0.45u ng=13   ; pull-up gate fall
-XMU1PPE SNU1P EN1 VSS VSS sg13_hv_nmos w=125.9u l=0.45u ng=26   ; enable foot, static gate
-XMU1PPU GPU1P D_P VSTORE VSTORE sg13_hv_pmos w=157.4u l=0.40u ng=32   ; pull-up gate rise
-XMU1PPH GPU1P EN1 VSTORE VSTORE sg13_hv_pmos w=1.00u l=0.40u ng=1   ; holds pull-up off
-XMU1PNU SPU1P ENB1 VSTORE VSTORE sg13_hv_pmos w=150.1u l=0.40u ng=31   ; enable head, static gate
-XMU1PND GNU1P D_P SPU1P VSTORE sg13_hv_pmos w=75.0u l=0.40u ng=16   ; pull-down gate rise
-XMU1PNF GNU1P D_P VSS VSS sg13_hv_nmos w=18.0u l=0.45u ng=4   ; pull-down gate fall
-XMU1PNH GNU1P ENB1 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1   ; holds pull-down off
-XMU1PP X1P GPU1P VSTORE VSTORE sg13_hv_pmos w=148.2u l=0.40u ng=30   ; R_p 69.5 ohm at 1.5 V
-XMU1PN X1P GNU1P VSS VSS sg13_hv_nmos w=71.2u l=0.45u ng=15   ; R_n 43.5 ohm at 1.5 V
-XCU1P PRI_P X1P cap_cmim w=13.42u l=13.42u   ; C_u x 2
-XRU1P X1P OUT_P VSS rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
-XCWX1P X1P VSS cparasitic c=20f   ; 100 um plate strap at 0.2 fF/um
+* unit 1, P side, 0.28 pF
+XM1PN X1P GN1P VSS VSS sg13_hv_nmos w=228.6u l=0.45u ng=51   ; 24.1 ohm at ss, 85 C
+XM1PP X1P GP1P VSTORE VSTORE sg13_hv_pmos w=600.0u l=0.40u ng=133   ; 29.3 ohm at ss, 85 C
+XC1PN DN1_P GN1P cap_cmim w=35.33u l=35.33u   ; 1.87 pF, 6.5 x gate
+XC1PP DP1_P GP1P cap_cmim w=48.91u l=48.91u   ; 3.59 pF, 6.5 x gate
+XR1PN GN1P NL1 VSS rppd w=1.00u l=3.16u b=0   ; 833 ohm, 1.8 ns
+XR1PP GP1P PL1 VSS rppd w=1.21u l=2.00u b=0   ; 435 ohm, 1.8 ns
+XCU1P PRI_P X1P cap_cmim w=13.66u l=13.66u   ; C_u x 2
+XRU1P X1P OUT_P MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
+XCWX1P X1P VSS cparasitic c=20f   ; 100 um plate strap
 
-* unit 2, P side, 0.540 pF
-XMU2PPD GPU2P D_P SNU2P VSS sg13_hv_nmos w=125.9u l=0.45u ng=26   ; pull-up gate fall
-XMU2PPE SNU2P EN2 VSS VSS sg13_hv_nmos w=251.8u l=0.45u ng=51   ; enable foot, static gate
-XMU2PPU GPU2P D_P VSTORE VSTORE sg13_hv_pmos w=314.7u l=0.40u ng=63   ; pull-up gate rise
-XMU2PPH GPU2P EN2 VSTORE VSTORE sg13_hv_pmos w=1.00u l=0.40u ng=1   ; holds pull-up off
-XMU2PNU SPU2P ENB2 VSTORE VSTORE sg13_hv_pmos w=300.1u l=0.40u ng=61   ; enable head, static gate
-XMU2PND GNU2P D_P SPU2P VSTORE sg13_hv_pmos w=150.1u l=0.40u ng=31   ; pull-down gate rise
-XMU2PNF GNU2P D_P VSS VSS sg13_hv_nmos w=36.0u l=0.45u ng=8   ; pull-down gate fall
-XMU2PNH GNU2P ENB2 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1   ; holds pull-down off
-XMU2PP X2P GPU2P VSTORE VSTORE sg13_hv_pmos w=296.4u l=0.40u ng=60   ; R_p 34.8 ohm at 1.5 V
-XMU2PN X2P GNU2P VSS VSS sg13_hv_nmos w=142.5u l=0.45u ng=29   ; R_n 21.8 ohm at 1.5 V
-XCU2P PRI_P X2P cap_cmim w=18.97u l=18.97u   ; C_u x 4
-XRU2P X2P OUT_P VSS rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
-XCWX2P X2P VSS cparasitic c=30f   ; 150 um plate strap at 0.2 fF/um
+* unit 2, P side, 0.56 pF
+XM2PN X2P GN2P VSS VSS sg13_hv_nmos w=457.1u l=0.45u ng=102   ; 12.0 ohm at ss, 85 C
+XM2PP X2P GP2P VSTORE VSTORE sg13_hv_pmos w=1200.0u l=0.40u ng=267   ; 14.7 ohm at ss, 85 C
+XC2PN DN2_P GN2P cap_cmim w=49.96u l=49.96u   ; 3.74 pF, 6.5 x gate
+XC2PP DP2_P GP2P cap_cmim w=69.17u l=69.17u   ; 7.18 pF, 6.5 x gate
+XR2PN GN2P NL2 VSS rppd w=1.27u l=2.00u b=0   ; 417 ohm, 1.8 ns
+XR2PP GP2P PL2 VSS rppd w=2.43u l=2.00u b=0   ; 217 ohm, 1.8 ns
+XCU2P PRI_P X2P cap_cmim w=19.32u l=19.32u   ; C_u x 4
+XRU2P X2P OUT_P MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
+XCWX2P X2P VSS cparasitic c=40f   ; 200 um plate strap
 
 * fixed capacitor, N side
-XCFN OUT_N PRI_N cap_cmim w=25.17u l=25.17u   ; C_F 0.95 pF
-XRFN OUT_N PRI_N VSS rhigh w=0.5u l=16u b=0   ; about 50 kohm, primary mean
+XCFN OUT_N PRI_N cap_cmim w=25.69u l=25.69u   ; C_F 0.99 pF
+XRFN OUT_N PRI_N MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, primary mean
 
-* unit 0, N side, 0.135 pF
-XMU0NPD GPU0N D_N SNU0N VSS sg13_hv_nmos w=31.5u l=0.45u ng=7   ; pull-up gate fall
-XMU0NPE SNU0N EN0 VSS VSS sg13_hv_nmos w=62.9u l=0.45u ng=13   ; enable foot, static gate
-XMU0NPU GPU0N D_N VSTORE VSTORE sg13_hv_pmos w=78.7u l=0.40u ng=16   ; pull-up gate rise
-XMU0NPH GPU0N EN0 VSTORE VSTORE sg13_hv_pmos w=1.00u l=0.40u ng=1   ; holds pull-up off
-XMU0NNU SPU0N ENB0 VSTORE VSTORE sg13_hv_pmos w=75.0u l=0.40u ng=16   ; enable head, static gate
-XMU0NND GNU0N D_N SPU0N VSTORE sg13_hv_pmos w=37.5u l=0.40u ng=8   ; pull-down gate rise
-XMU0NNF GNU0N D_N VSS VSS sg13_hv_nmos w=9.00u l=0.45u ng=2   ; pull-down gate fall
-XMU0NNH GNU0N ENB0 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1   ; holds pull-down off
-XMU0NP X0N GPU0N VSTORE VSTORE sg13_hv_pmos w=74.1u l=0.40u ng=15   ; R_p 139.0 ohm at 1.5 V
-XMU0NN X0N GNU0N VSS VSS sg13_hv_nmos w=35.6u l=0.45u ng=8   ; R_n 87.0 ohm at 1.5 V
-XCU0N PRI_N X0N cap_cmim w=9.49u l=9.49u   ; C_u x 1
-XRU0N X0N OUT_N VSS rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
-XCWX0N X0N VSS cparasitic c=10f   ; 50 um plate strap at 0.2 fF/um
+* unit 0, N side, 0.14 pF
+XM0NN X0N GN0N VSS VSS sg13_hv_nmos w=114.3u l=0.45u ng=25   ; 48.1 ohm at ss, 85 C
+XM0NP X0N GP0N VSTORE VSTORE sg13_hv_pmos w=300.0u l=0.40u ng=67   ; 58.7 ohm at ss, 85 C
+XC0NN DN0_N GN0N cap_cmim w=24.98u l=24.98u   ; 0.94 pF, 6.5 x gate
+XC0NP DP0_N GP0N cap_cmim w=34.58u l=34.58u   ; 1.79 pF, 6.5 x gate
+XR0NN GN0N NL0 VSS rppd w=1.00u l=6.31u b=0   ; 1667 ohm, 1.8 ns
+XR0NP GP0N PL0 VSS rppd w=1.00u l=3.29u b=0   ; 870 ohm, 1.8 ns
+XCU0N PRI_N X0N cap_cmim w=9.66u l=9.66u   ; C_u x 1
+XRU0N X0N OUT_N MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
+XCWX0N X0N VSS cparasitic c=10f   ; 50 um plate strap
 
-* unit 1, N side, 0.270 pF
-XMU1NPD GPU1N D_N SNU1N VSS sg13_hv_nmos w=62.9u l=0.45u ng=13   ; pull-up gate fall
-XMU1NPE SNU1N EN1 VSS VSS sg13_hv_nmos w=125.9u l=0.45u ng=26   ; enable foot, static gate
-XMU1NPU GPU1N D_N VSTORE VSTORE sg13_hv_pmos w=157.4u l=0.40u ng=32   ; pull-up gate rise
-XMU1NPH GPU1N EN1 VSTORE VSTORE sg13_hv_pmos w=1.00u l=0.40u ng=1   ; holds pull-up off
-XMU1NNU SPU1N ENB1 VSTORE VSTORE sg13_hv_pmos w=150.1u l=0.40u ng=31   ; enable head, static gate
-XMU1NND GNU1N D_N SPU1N VSTORE sg13_hv_pmos w=75.0u l=0.40u ng=16   ; pull-down gate rise
-XMU1NNF GNU1N D_N VSS VSS sg13_hv_nmos w=18.0u l=0.45u ng=4   ; pull-down gate fall
-XMU1NNH GNU1N ENB1 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1   ; holds pull-down off
-XMU1NP X1N GPU1N VSTORE VSTORE sg13_hv_pmos w=148.2u l=0.40u ng=30   ; R_p 69.5 ohm at 1.5 V
-XMU1NN X1N GNU1N VSS VSS sg13_hv_nmos w=71.2u l=0.45u ng=15   ; R_n 43.5 ohm at 1.5 V
-XCU1N PRI_N X1N cap_cmim w=13.42u l=13.42u   ; C_u x 2
-XRU1N X1N OUT_N VSS rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
-XCWX1N X1N VSS cparasitic c=20f   ; 100 um plate strap at 0.2 fF/um
+* unit 1, N side, 0.28 pF
+XM1NN X1N GN1N VSS VSS sg13_hv_nmos w=228.6u l=0.45u ng=51   ; 24.1 ohm at ss, 85 C
+XM1NP X1N GP1N VSTORE VSTORE sg13_hv_pmos w=600.0u l=0.40u ng=133   ; 29.3 ohm at ss, 85 C
+XC1NN DN1_N GN1N cap_cmim w=35.33u l=35.33u   ; 1.87 pF, 6.5 x gate
+XC1NP DP1_N GP1N cap_cmim w=48.91u l=48.91u   ; 3.59 pF, 6.5 x gate
+XR1NN GN1N NL1 VSS rppd w=1.00u l=3.16u b=0   ; 833 ohm, 1.8 ns
+XR1NP GP1N PL1 VSS rppd w=1.21u l=2.00u b=0   ; 435 ohm, 1.8 ns
+XCU1N PRI_N X1N cap_cmim w=13.66u l=13.66u   ; C_u x 2
+XRU1N X1N OUT_N MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
+XCWX1N X1N VSS cparasitic c=20f   ; 100 um plate strap
 
-* unit 2, N side, 0.540 pF
-XMU2NPD GPU2N D_N SNU2N VSS sg13_hv_nmos w=125.9u l=0.45u ng=26   ; pull-up gate fall
-XMU2NPE SNU2N EN2 VSS VSS sg13_hv_nmos w=251.8u l=0.45u ng=51   ; enable foot, static gate
-XMU2NPU GPU2N D_N VSTORE VSTORE sg13_hv_pmos w=314.7u l=0.40u ng=63   ; pull-up gate rise
-XMU2NPH GPU2N EN2 VSTORE VSTORE sg13_hv_pmos w=1.00u l=0.40u ng=1   ; holds pull-up off
-XMU2NNU SPU2N ENB2 VSTORE VSTORE sg13_hv_pmos w=300.1u l=0.40u ng=61   ; enable head, static gate
-XMU2NND GNU2N D_N SPU2N VSTORE sg13_hv_pmos w=150.1u l=0.40u ng=31   ; pull-down gate rise
-XMU2NNF GNU2N D_N VSS VSS sg13_hv_nmos w=36.0u l=0.45u ng=8   ; pull-down gate fall
-XMU2NNH GNU2N ENB2 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1   ; holds pull-down off
-XMU2NP X2N GPU2N VSTORE VSTORE sg13_hv_pmos w=296.4u l=0.40u ng=60   ; R_p 34.8 ohm at 1.5 V
-XMU2NN X2N GNU2N VSS VSS sg13_hv_nmos w=142.5u l=0.45u ng=29   ; R_n 21.8 ohm at 1.5 V
-XCU2N PRI_N X2N cap_cmim w=18.97u l=18.97u   ; C_u x 4
-XRU2N X2N OUT_N VSS rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
-XCWX2N X2N VSS cparasitic c=30f   ; 150 um plate strap at 0.2 fF/um
+* unit 2, N side, 0.56 pF
+XM2NN X2N GN2N VSS VSS sg13_hv_nmos w=457.1u l=0.45u ng=102   ; 12.0 ohm at ss, 85 C
+XM2NP X2N GP2N VSTORE VSTORE sg13_hv_pmos w=1200.0u l=0.40u ng=267   ; 14.7 ohm at ss, 85 C
+XC2NN DN2_N GN2N cap_cmim w=49.96u l=49.96u   ; 3.74 pF, 6.5 x gate
+XC2NP DP2_N GP2N cap_cmim w=69.17u l=69.17u   ; 7.18 pF, 6.5 x gate
+XR2NN GN2N NL2 VSS rppd w=1.27u l=2.00u b=0   ; 417 ohm, 1.8 ns
+XR2NP GP2N PL2 VSS rppd w=2.43u l=2.00u b=0   ; 217 ohm, 1.8 ns
+XCU2N PRI_N X2N cap_cmim w=19.32u l=19.32u   ; C_u x 4
+XRU2N X2N OUT_N MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
+XCWX2N X2N VSS cparasitic c=40f   ; 200 um plate strap
+
+* unit 0 bias line selectors
+* Selectors scale with the unit's line charge, 0.15, 0.3 and 0.6 of the fixed segment's.
+* A line is switched by an lv device in its own bias domain, BN to VSS for NL and VSTORE to
+* BP for PL, so the on path keeps 0.5 V of overdrive at a 1.5 V store, where an hv pass device
+* between BP and the store has almost none. Small hv switches move the lv gates, INN between
+* 0 and BN, INP between BP and the store. The hv pulls to VSS and the store hold the lines off
+* in power-down, when BN and BP sit at the rails.
+XSI0ND INN0 ENS0 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XSI0NU INN0 ENS0 BN BN sg13_hv_pmos w=1.2u l=0.40u ng=1
+XS0NA NL0 INN0 BN BN sg13_lv_pmos w=15.0u l=0.13u ng=4   ; 200 ohm, a quarter of the R_b in parallel
+XS0NO NL0 ENSB0 VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
+XSI0PU INP0 ENSB0 VSTORE VSTORE sg13_hv_pmos w=1.0u l=0.40u ng=1
+XSI0PD INP0 ENSB0 BP VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XSI0PE INP0 ENS0 BP VSTORE sg13_hv_pmos w=1.0u l=0.40u ng=1
+XS0PA PL0 INP0 BP VSS sg13_lv_nmos w=12.0u l=0.13u ng=3   ; 100 ohm
+XS0PO PL0 ENS0 VSTORE VSTORE sg13_hv_pmos w=1.2u l=0.40u ng=1
+
+* unit 1 bias line selectors
+XSI1ND INN1 ENS1 VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
+XSI1NU INN1 ENS1 BN BN sg13_hv_pmos w=2.4u l=0.40u ng=1
+XS1NA NL1 INN1 BN BN sg13_lv_pmos w=30.0u l=0.13u ng=8   ; 100 ohm, a quarter of the R_b in parallel
+XS1NO NL1 ENSB1 VSS VSS sg13_hv_nmos w=2.4u l=0.45u ng=1
+XSI1PU INP1 ENSB1 VSTORE VSTORE sg13_hv_pmos w=1.2u l=0.40u ng=1
+XSI1PD INP1 ENSB1 BP VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
+XSI1PE INP1 ENS1 BP VSTORE sg13_hv_pmos w=1.2u l=0.40u ng=1
+XS1PA PL1 INP1 BP VSS sg13_lv_nmos w=24.0u l=0.13u ng=6   ; 50 ohm
+XS1PO PL1 ENS1 VSTORE VSTORE sg13_hv_pmos w=2.4u l=0.40u ng=1
+
+* unit 2 bias line selectors
+XSI2ND INN2 ENS2 VSS VSS sg13_hv_nmos w=2.4u l=0.45u ng=1
+XSI2NU INN2 ENS2 BN BN sg13_hv_pmos w=4.8u l=0.40u ng=1
+XS2NA NL2 INN2 BN BN sg13_lv_pmos w=60.0u l=0.13u ng=15   ; 50 ohm, a quarter of the R_b in parallel
+XS2NO NL2 ENSB2 VSS VSS sg13_hv_nmos w=4.8u l=0.45u ng=1
+XSI2PU INP2 ENSB2 VSTORE VSTORE sg13_hv_pmos w=2.4u l=0.40u ng=1
+XSI2PD INP2 ENSB2 BP VSS sg13_hv_nmos w=2.4u l=0.45u ng=1
+XSI2PE INP2 ENS2 BP VSTORE sg13_hv_pmos w=2.4u l=0.40u ng=1
+XS2PA PL2 INP2 BP VSS sg13_lv_nmos w=48.0u l=0.13u ng=12   ; 25 ohm
+XS2PO PL2 ENS2 VSTORE VSTORE sg13_hv_pmos w=4.8u l=0.40u ng=1
 
 * wiring
-XCWP PRI_P VSS cparasitic c=40f   ; 200 um to the primary pad at 0.2 fF/um
-XCWN PRI_N VSS cparasitic c=40f   ; 200 um to the primary pad at 0.2 fF/um
-XCWDP D_P VSS cparasitic c=50f   ; 250 um gate bus past four segments
-XCWDN D_N VSS cparasitic c=50f   ; 250 um gate bus past four segments
+XCWP PRI_P VSS cparasitic c=40f   ; 200 um to the primary pad
+XCWN PRI_N VSS cparasitic c=40f   ; 200 um to the primary pad
 .ends gigtune_bank

@@ -1,5 +1,5 @@
 * gigtune_bias: constant-gm bias with start-up, power-down and a low-impedance VB
-.subckt gigtune_bias PD_S VSTORE VSS IB1 IB2 IB3 IBC VB
+.subckt gigtune_bias PD_S VSTORE VSS IB1 IB2 IB3 IBC VB BN BP
 
 * beta multiplier
 XMN1 NB NB VSS VSS sg13_hv_nmos w=4u l=1u ng=1            ; 4 uA branch, moderate inversion
@@ -40,5 +40,80 @@ XMV2 VY NB VSS VSS sg13_hv_nmos w=2u l=1u ng=1            ; 2 uA through the fol
 XMV3 VY VSS VB VB sg13_hv_pmos w=4u l=2u ng=1             ; VB = Vsg, about 0.95 V
 XMV4 VB VY VSS VSS sg13_hv_nmos w=20u l=1u ng=4           ; shunt, up to 25 uA
 XCV VB VSS cap_cmim w=10u l=10u                           ; 150 fF, dominant pole of the loop
+
+* buffer bias rails
+* The buffers hang on their own rails NB2 and PB2. Their mirror gates sat on NB and PB
+* at first and tripled the start-up time of the core.
+XSB1 NB2 PB VSTORE VSTORE sg13_hv_pmos w=8u l=1u ng=2       ; 4 uA
+XSB2 NB2 NB2 VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+XSB3 PB2 NB VSS VSS sg13_hv_nmos w=4u l=1u ng=1            ; 4 uA
+XSB4 PB2 PB2 VSTORE VSTORE sg13_hv_pmos w=8u l=1u ng=2
+
+* switch gate replicas
+XRN VRN VRN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1        ; 0.19-0.37 V over Vth across corners
+XIRN VRN PB2 VSTORE VSTORE sg13_hv_pmos w=10u l=1u ng=2     ; 5 uA
+XRP VRP VRP VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ng=1     ; 0.24-0.37 V over Vth
+XIRP VRP NB2 VSS VSS sg13_hv_nmos w=4u l=1u ng=1            ; 4 uA
+
+* BN buffer
+* RGN ties the amplifier output to the diode of its own load, so the gain is about 40 and
+* the pass gate stays a pole near 40 MHz, above the loop's crossing. The decoupling on
+* BN is the dominant pole. At balance no current flows in RGN, so the pass runs as a
+* mirror of the load.
+XEN1 DN1 BN TN VSS sg13_hv_nmos w=20u l=0.45u ng=4          ; weak inversion, 0.1 V of tail headroom at ss
+XEN2 GN VRN TN VSS sg13_hv_nmos w=20u l=0.45u ng=4
+XTN TN NB2 VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=12         ; 48 uA
+XLN1 DN1 DN1 VSTORE VSTORE sg13_hv_pmos w=60u l=0.4u ng=12
+XLN2 GN DN1 VSTORE VSTORE sg13_hv_pmos w=60u l=0.4u ng=12
+XRGN GN DN1 VSS rhigh w=0.5u l=92u b=0                      ; 300 kohm
+XPN BN GN VSTORE VSTORE sg13_hv_pmos w=60u l=0.4u ng=12     ; about 1 mA at full drive, ss, 1.5 V
+XBLN BN NB2 VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=3         ; 12 uA bleed
+
+* BN overshoot sink
+* BN can only be pulled down by the bleed, so an overshoot after start-up took
+* microseconds to decay. XKN1 copies a quarter of the pass current against 1 uA, and
+* once the pass falls under about 4 uA, ZN drops and XKN3 sinks from BN.
+XKN1 ZN GN VSTORE VSTORE sg13_hv_pmos w=15u l=0.4u ng=3
+XKN2 ZN NB2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XKN3 VSS ZN BN BN sg13_hv_pmos w=20u l=0.4u ng=4
+
+* BN decoupling, 60 pF
+XCN1 BN VSS cap_cmim w=100u l=100u
+XCN2 BN VSS cap_cmim w=100u l=100u
+XCN3 BN VSS cap_cmim w=100u l=100u
+XCN4 BN VSS cap_cmim w=100u l=100u
+
+* BP buffer
+XEP1 DP1 BP TP TP sg13_hv_pmos w=20u l=0.4u ng=4            ; wells on the tail, 0.3 V of headroom at ss
+XEP2 GP VRP TP TP sg13_hv_pmos w=20u l=0.4u ng=4
+XTP TP PB2 VSTORE VSTORE sg13_hv_pmos w=8u l=1u ng=2 m=12   ; 48 uA
+XLP1 DP1 DP1 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4
+XLP2 GP DP1 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4
+XRGP GP DP1 VSS rhigh w=0.5u l=93u b=0                      ; 300 kohm
+XPP BP GP VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4
+XBLP BP PB2 VSTORE VSTORE sg13_hv_pmos w=8u l=1u ng=2 m=6   ; 24 uA bleed, gm of the pass sets the loop bandwidth
+
+* BP overshoot source
+XKP1 ZP GP VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
+XKP2 ZP PB2 VSTORE VSTORE sg13_hv_pmos w=2u l=1u ng=1
+XKP4 ZPB ZP VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ng=1
+XKP5 ZPB ZP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XKP3 BP ZPB VSTORE VSTORE sg13_hv_pmos w=20u l=0.4u ng=4
+
+* BP decoupling, 60 pF to the store
+XCP1 BP VSTORE cap_cmim w=100u l=100u
+XCP2 BP VSTORE cap_cmim w=100u l=100u
+XCP3 BP VSTORE cap_cmim w=100u l=100u
+XCP4 BP VSTORE cap_cmim w=100u l=100u
+
+* bias lines in power-down
+* ZP is held low so that the inverter on it draws no current while its feed is off.
+XZGN GN PDB VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ng=1
+XZBN BN PD_S VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XZGP GP PD_S VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XZBP BP PDB VSTORE VSTORE sg13_hv_pmos w=8u l=0.4u ng=2
+XZZP ZP PD_S VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XZN2 NB2 PD_S VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XZP2 PB2 PDB VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ng=1
 
 .ends gigtune_bias

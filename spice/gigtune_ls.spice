@@ -16,9 +16,9 @@ XMP1 N1 N2 VSTORE VSTORE sg13_hv_pmos w=1u l=0.6u ng=1  ; weak, pull-down ratio 
 XMP2 N2 N1 VSTORE VSTORE sg13_hv_pmos w=1u l=0.6u ng=1
 
 * output buffers
-XMO1P OUT N1 VSTORE VSTORE sg13_hv_pmos w=3u l=0.4u ng=1 ; 25 fF of pre-driver gate in about 0.3 ns
-XMO1N OUT N1 VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
+XMO1P OUT N1 VSTORE VSTORE sg13_hv_pmos w=3u l=0.4u ng=1 ; 115 fF of selector gate and wire
+XMO1N OUT N1 VSS VSS sg13_hv_nmos w=2.4u l=0.45u ng=1 ; falls in 1.7 ns at ss, -20 C, 1.5 V
 XMO2P OUTB N2 VSTORE VSTORE sg13_hv_pmos w=3u l=0.4u ng=1
-XMO2N OUTB N2 VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
+XMO2N OUTB N2 VSS VSS sg13_hv_nmos w=2.4u l=0.45u ng=1
 
 .ends gigtune_ls

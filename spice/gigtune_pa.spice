@@ -1,31 +1,43 @@
 * gigtune_pa: fixed class-D segment
-.subckt gigtune_pa D_P D_N VSTORE VSS OUT_P OUT_N
+.subckt gigtune_pa DNF_P DPF_P DNF_N DPF_N BN BP ENS ENSB VSTORE VSS OUT_P OUT_N
 
-* P side, enable tied on
-XMFPPD GPFP D_P SNFP VSS sg13_hv_nmos w=221.5u l=0.45u ng=45   ; pull-up gate fall
-XMFPPE SNFP VSTORE VSS VSS sg13_hv_nmos w=442.9u l=0.45u ng=89   ; enable foot, static gate
-XMFPPU GPFP D_P VSTORE VSTORE sg13_hv_pmos w=553.7u l=0.40u ng=111   ; pull-up gate rise
-XMFPPH GPFP VSTORE VSTORE VSTORE sg13_hv_pmos w=1.00u l=0.40u ng=1   ; tied off, keeps the bank segment load
-XMFPNU SPFP VSS VSTORE VSTORE sg13_hv_pmos w=528.0u l=0.40u ng=106   ; enable head, static gate
-XMFPND GNFP D_P SPFP VSTORE sg13_hv_pmos w=264.0u l=0.40u ng=53   ; pull-down gate rise
-XMFPNF GNFP D_P VSS VSS sg13_hv_nmos w=63.4u l=0.45u ng=13   ; pull-down gate fall
-XMFPNH GNFP VSS VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1   ; tied off, keeps the bank segment load
-XMFPP OUT_P GPFP VSTORE VSTORE sg13_hv_pmos w=521.4u l=0.40u ng=105   ; R_p 19.8 ohm at 1.5 V
-XMFPN OUT_P GNFP VSS VSS sg13_hv_nmos w=250.7u l=0.45u ng=51   ; R_n 12.4 ohm at 1.5 V
+* switches and gate coupling, P side
+* The PMOS is 2.6 times the NMOS because at a 1.5 V store it saturates first on the
+* current peak.
+XMFPN OUT_P GNFP VSS VSS sg13_hv_nmos w=800.0u l=0.45u ng=178   ; 6.9 ohm at ss, 85 C
+XMFPP OUT_P GPFP VSTORE VSTORE sg13_hv_pmos w=2100.0u l=0.40u ng=467   ; 8.4 ohm at ss, 85 C
+XCFPN DNF_P GNFP cap_cmim w=66.09u l=66.09u   ; 6.55 pF, 6.5 x gate
+XCFPP DPF_P GPFP cap_cmim w=91.50u l=91.50u   ; 12.56 pF, 6.5 x gate
+XRFPN GNFP NLF VSS rppd w=2.22u l=2.00u b=0   ; 238 ohm, 1.8 ns
+XRFPP GPFP PLF VSS rppd w=4.25u l=2.00u b=0   ; 124 ohm, 1.8 ns
 
-* N side, enable tied on
-XMFNPD GPFN D_N SNFN VSS sg13_hv_nmos w=221.5u l=0.45u ng=45   ; pull-up gate fall
-XMFNPE SNFN VSTORE VSS VSS sg13_hv_nmos w=442.9u l=0.45u ng=89   ; enable foot, static gate
-XMFNPU GPFN D_N VSTORE VSTORE sg13_hv_pmos w=553.7u l=0.40u ng=111   ; pull-up gate rise
-XMFNPH GPFN VSTORE VSTORE VSTORE sg13_hv_pmos w=1.00u l=0.40u ng=1   ; tied off, keeps the bank segment load
-XMFNNU SPFN VSS VSTORE VSTORE sg13_hv_pmos w=528.0u l=0.40u ng=106   ; enable head, static gate
-XMFNND GNFN D_N SPFN VSTORE sg13_hv_pmos w=264.0u l=0.40u ng=53   ; pull-down gate rise
-XMFNNF GNFN D_N VSS VSS sg13_hv_nmos w=63.4u l=0.45u ng=13   ; pull-down gate fall
-XMFNNH GNFN VSS VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1   ; tied off, keeps the bank segment load
-XMFNP OUT_N GPFN VSTORE VSTORE sg13_hv_pmos w=521.4u l=0.40u ng=105   ; R_p 19.8 ohm at 1.5 V
-XMFNN OUT_N GNFN VSS VSS sg13_hv_nmos w=250.7u l=0.45u ng=51   ; R_n 12.4 ohm at 1.5 V
+* switches and gate coupling, N side
+XMFNN OUT_N GNFN VSS VSS sg13_hv_nmos w=800.0u l=0.45u ng=178   ; 6.9 ohm at ss, 85 C
+XMFNP OUT_N GPFN VSTORE VSTORE sg13_hv_pmos w=2100.0u l=0.40u ng=467   ; 8.4 ohm at ss, 85 C
+XCFNN DNF_N GNFN cap_cmim w=66.09u l=66.09u   ; 6.55 pF, 6.5 x gate
+XCFNP DPF_N GPFN cap_cmim w=91.50u l=91.50u   ; 12.56 pF, 6.5 x gate
+XRFNN GNFN NLF VSS rppd w=2.22u l=2.00u b=0   ; 238 ohm, 1.8 ns
+XRFNP GPFN PLF VSS rppd w=4.25u l=2.00u b=0   ; 124 ohm, 1.8 ns
 
-* output wiring
-XCW1 OUT_P VSS cparasitic c=30f   ; 150 um strap to C_F at 0.2 fF/um
-XCW2 OUT_N VSS cparasitic c=30f   ; 150 um strap to C_F at 0.2 fF/um
+* bias line selectors
+* A line is switched by an lv device in its own bias domain, BN to VSS for NL and VSTORE to
+* BP for PL, so the on path keeps 0.5 V of overdrive at a 1.5 V store, where an hv pass device
+* between BP and the store has almost none. Small hv switches move the lv gates, INN between
+* 0 and BN, INP between BP and the store. The hv pulls to VSS and the store hold the lines off
+* in power-down, when BN and BP sit at the rails.
+XSIFND INNF ENS VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=1
+XSIFNU INNF ENS BN BN sg13_hv_pmos w=8.0u l=0.40u ng=2
+XSFNA NLF INNF BN BN sg13_lv_pmos w=100.0u l=0.13u ng=25   ; 30 ohm, a quarter of the R_b in parallel
+XSFNO NLF ENSB VSS VSS sg13_hv_nmos w=8.0u l=0.45u ng=2
+XSIFPU INPF ENSB VSTORE VSTORE sg13_hv_pmos w=4.0u l=0.40u ng=1
+XSIFPD INPF ENSB BP VSS sg13_hv_nmos w=4.0u l=0.45u ng=1
+XSIFPE INPF ENS BP VSTORE sg13_hv_pmos w=4.0u l=0.40u ng=1
+XSFPA PLF INPF BP VSS sg13_lv_nmos w=80.0u l=0.13u ng=20   ; 15 ohm
+XSFPO PLF ENS VSTORE VSTORE sg13_hv_pmos w=8.0u l=0.40u ng=2
+
+* wiring
+XCW1 OUT_P VSS cparasitic c=30f   ; 150 um strap to C_F
+XCW2 OUT_N VSS cparasitic c=30f   ; 150 um strap to C_F
+XCW3 NLF VSS cparasitic c=20f
+XCW4 PLF VSS cparasitic c=20f
 .ends gigtune_pa

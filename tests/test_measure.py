@@ -176,3 +176,29 @@ def test_line_through_two_points():
     assert measure.line_through(20e-6, 0.7, 10e-6, 0.5, 0.55) == pytest.approx(12.5e-6)
     with pytest.raises(MeasureError):
         measure.line_through(1, 0.5, 2, 0.5, 0.6)
+
+
+def test_flip_point_is_midway_between_the_decisions_around_the_change():
+    levels = np.linspace(-8e-3, 8e-3, 17)
+    decisions = levels > 2.4e-3
+    assert measure.flip_point(levels, decisions) == pytest.approx(2.5e-3)
+
+
+def test_flip_point_on_a_falling_ramp_and_an_opposite_answer():
+    levels = np.linspace(8e-3, -8e-3, 17)
+    assert measure.flip_point(levels, levels < -3.6e-3) == pytest.approx(-3.5e-3)
+    assert measure.flip_point(levels, levels > -3.6e-3) == pytest.approx(-3.5e-3)
+
+
+def test_flip_point_refuses_no_flip_two_flips_and_garbled_input():
+    levels = np.linspace(0, 1, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(levels, np.zeros(5, dtype=bool))
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(levels, np.array([False, True, False, True, True]))
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(levels[::-1][[0, 2, 1, 3, 4]], np.array([False, False, True, True, True]))
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point([0, np.nan, 2], np.array([False, True, True]))
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(levels, [0, 0, 1, 1, 1])

@@ -1,12 +1,17 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and what was done. Figures
-come from the schematic (hand-written SPICE, pre-layout) and name their bench and corner.
+Each entry is a failure met while building the macro, with its cause and what was done. Figures
+come from the schematic (hand-written SPICE, pre-layout) and name their bench and corner. Runs of
+single benches were made with `signoff sim` (or `make bench`), and those outside CI with
+`make crossed` and `make trimcheck`.
 
-## Driver and output stage
+## The first cut's hv driver
 
-**The driver stops switching at 1.5 V (tt, and ss at -20 C).** This is the first cut's main fault,
-and every row at 1.5 V is open because of it. At 1.5 V an sg13_hv inverter's trip point leaves about
+These entries belong to the sg13_hv chain that the first cut ran from the store. It was replaced
+by the lv chain of the next section and is kept here for the record.
+
+**The driver stops switching at 1.5 V (tt, and ss at -20 C).** This was the first cut's main fault.
+It was fixed by moving the chain to sg13_lv on the 1.2 V rail (next section). At 1.5 V an sg13_hv inverter's trip point leaves about
 0.2 V of overdrive at tt and none at ss, where V_tn + V_tp is about 1.55 V. Each stage's gain at
 2.45 GHz is then at most one at fan-out 1 and about 0.8 at fan-out 1.4, so no taper can grow the
 swing from the LO input to the 2.2 pF D load. Two rounds of attempts, all at tt unless noted:
@@ -28,10 +33,10 @@ store, which is an architecture question (a boosted driver rail, or a thin-oxide
 level shift at the stage). It is recorded here and not attempted in the first cut.
 
 **A slow part cannot be trimmed.** At ss, 2.0 V and 27 C (the trim's conditions) the table of
-power against code runs only from 4.2 to 5.8 dBm and falls again at the top codes (loop bench, ss),
-so no reference can be read from it and the loop bench stops. The same part at -20 C gave 7.6 to
-12.9 dBm (openloop). The driver, warmer and slower, is at the edge of switching, which is the same
-fault as at 1.5 V. Open.
+power against code ran only from 4.2 to 5.8 dBm and fell again at the top codes (loop bench, ss),
+so no reference could be read from it. The driver, warmer and slower, was at the edge of
+switching, which is the same fault as at 1.5 V. With the lv chain the ss table runs from 7.76 to
+13.40 dBm and rises at every code (loop bench, ss).
 
 **A DC-coupled chain had no duty margin.** Adding the power-down foot moved the first stage's trip
 point by 40 mV and the chain stopped at tt, 2.0 V. It worked only with one NMOS width (22 um, not 20
@@ -57,12 +62,74 @@ the NOR pull-down pre-driver were too weak, so the stage saw shoot-through. The 
 (PMOS 2.5x, NMOS 1.5x) with a pre-driver fan-out of 1. The gate edges are 82/91 ps and the duty
 50.8 % at tt, 2.0 V (drv_edges).
 
+## Gate drive on the 1.2 V rail
+
+The hv switches stay on the store, and the chain that drives them is sg13_lv on its own 1.2 V rail
+(pin VDIG_DRV). Every switch gate has its own coupling MIM and an rppd bias resistor to a local
+line of its segment, which a selector connects to BN or BP while the segment is on.
+
+**The first lv chain drew 76 mA at tt.** Its finals were about four times wider than the edges
+needed, and weak cross-coupled inverters between the two sides, added to hold the duty at ss,
+fought each other on every edge (drv_edges, tt, code 111, with the first estimate of the line
+loads). Every line is now exactly four stages from its RFIN (input NAND, enable gate, pre-driver,
+final) at fan-out 3, with no keepers, and the duty is held by matched stage delays. The same loads
+then took 39.7 mA. A disabled segment holds its NMOS drive lines low and its PMOS lines high, so
+that its gates turn off at once when the drive stops and start half a swing closer to their bias
+when it resumes.
+
+**The stage's gates came out 1.5 times the first estimate.** The line loads are 0.89/1.77 pF (fixed
+segment, N/P), 0.63/1.20, 0.34/0.62 and 0.19/0.33 pF (units 2, 1, 0). The chain is scaled by one
+factor a segment to follow them.
+
+**Slow drive edges cost 0.7 dB at the empty store.** With the chain sized for 40 mA the edges at the
+lines were 65 ps at tt and 88 to 99 ps at ss, and code 111 gave 11.79 dBm at ss, -20 C, 1.5 V
+(openloop). Half as wide again, the chain gives 12.49 dBm there at the same efficiency (11.1 %), so
+the wider chain was kept. Edges of 40 ps at ss would need about 50 % more rail current again.
+
+**The bias-line selectors could not pass BP at a 1.5 V store.** The first selectors were hv pass
+devices. BP sits one PMOS V_SG plus 0.3 V below the store, only 0.56 V above ground at ss, 1.5 V,
+so neither an hv PMOS (gate at ground) nor an hv NMOS (gate at the store, with body effect) had any
+overdrive. A unit's gates were still 40 % short of their bias 15.6 ns after it was enabled
+(unit_step, ss, -20 C). Each line is now switched by an lv device in its own bias domain (an lv
+PMOS from BN for NL, an lv NMOS from BP for PL), whose gate small hv switches move between 0 and BN
+or between BP and the store. No lv device sees more than VSTORE - BP (about 0.95 V) across it. The
+error fell to 5.3 %.
+
+**BP droops when a unit turns on.** The P gates of unit 2 push about 8 pC into BP when the unit is
+enabled, against 60 pF and a buffer loop of a few MHz. At ss, -20 C the error 15.6 ns after the
+step was 23.5 mV with a loop gain of 20 (bias_step). The gain is now about 40 (RGN and RGP 300 kohm)
+and BP's bleed is 24 uA, which gave 17.4 mV. With 400 kohm on BP the start-up at ss, 2.5 V took 483
+ns, and with 75 pF on BP the step error grew to 22 mV because the loop slowed more than the dip
+shrank. The remaining gate-bias error at the decision is the open G4 item.
+
+**The offset ramp never flipped.** The peak detector keeps creeping up for about 100 ns after a code
+change (20 to 35 mV at tt), while the table reads it 16 ns after the step, as the loop's first
+decision does. A ramp of +-8 mV around the table value stayed below DET at every corner (loop bench).
+The ramp now runs from 6 mV below to 42 mV above the table value in 2 mV steps, and each level is
+REF minus DET over the two carrier periods before the decision, read through a straight line
+fitted to the ramp, since the crest ripple and the latch's kickback made the raw levels non-monotonic.
+
+**The trim table read units that had not settled.** With the old selectors the table's code 011 read
+41 mV low at tt, and at ss code 100 read below code 011. The code slots are now 16 ns after a 40 ns
+lead.
+
 ## Network
 
-**Harmonic rule missed at codes 000 and 001.** |Z(3f0)|/|Z(f0)| is 1.62 and 1.87 at tt (1.37 at ff)
-against 2 (network bench). At code 000 the large reactance of C_F makes |Z(f0)| big while |Z(3f0)|
-is mostly the transformer's leakage inductance. A larger C_F helps the ratio but costs range. The
-0.06 pF load capacitor was removed, which gained 0.04. Still open.
+**Harmonic rule missed at codes 000 and 001.** |Z(3f0)|/|Z(f0)| was 1.62 and 1.87 at tt (1.37 at
+ff) against 2 (network bench). At code 000 the large reactance of C_F makes |Z(f0)| big while
+|Z(3f0)| is mostly the transformer's leakage inductance. With the new stage, whose switch junctions
+and wider fixed segment lower |Z(f0)| at code 000, and C_F 0.99 pF, C_u 0.14 pF, the ratio is at
+least 2.13 (ff) at every code (network, tt, ss and ff).
+
+**The stage's switches are set by saturation current.** Sized by triode resistance (900/1800 um N/P
+a side at code 111) the stage slewed at ss, 85 C, 1.5 V, because with the coupled swing an hv NMOS
+carries only about 60 uA/um and a PMOS about 22 uA/um there. Code 111 reaches 11 dBm at ss, 85 C,
+1.5 V with 1600/4200 um a side, half in the fixed segment and the rest 1:2:4 in the units. Their
+drain capacitance is hard-switched every half period, which is most of the stage's loss.
+
+**The primary peaks 3.85 V over a resistor's substrate terminal.** The DC resistors from OUT to PRI
+had their substrate terminal at ground. They now sit over a well at MID, the mean of OUT_P and
+OUT_N through 50 kohm, and the largest voltage across any device at ff, 2.5 V is 3.14 V (stress).
 
 **Range margin.** The starting values (C_F 0.97 pF, C_u 0.115 pF per side) gave 6.15 dB. C_F 0.95 pF
 and C_u 0.135 pF gave 6.37 dB with a largest step of 1.31 dB with the first driver, and 6.63 dB with the four-stage driver (openloop, tt, 2.0 V).
@@ -77,8 +144,28 @@ so it is expected to stay out of reach. The records so far, from the openloop be
 | 1 | eight-stage DC-coupled driver | nothing at 1.5 V; 6.5 % at 2.0 V, code 111, tt (driver 177 mW, stage 154 mW, 23 mW out) |
 | 2 | four AC-coupled stages | nothing at 1.5 V; 8.5 % at 2.0 V, code 111, tt (driver 134 mW, stage 162 mW) |
 
-With an ideal driver the stage alone is capped at 11.7 % at 1.5 V, tt, both at 9.4 dBm and, with a
-stage 1.6 times larger, at 12.0 dBm. A third attempt belongs with the driver architecture above.
+| 3 | lv chain on the 1.2 V rail, AC-coupled gates, rail counted at the store voltage | code 111 in open loop at 1.5 V: 10.5 % at tt (12.5 dBm, stage 69 mW, chain 100 mW), 11.1 % at ss, -20 C, 9.6 % at ss, 85 C; closed loop 7.6 % at tt, 2.0 V (code 011, stage 87 mW, chain 117 mW) |
+
+Attempt 3 is the first to give output at 1.5 V, but it does not reach 15 %. The chain charges about
+5.8 pF of coupled gate a side at 2.45 GHz at twice the ideal C V^2 f, and the stage hard-switches the
+drain capacitance of switches sized for ss, 85 C. The row stays open with these figures.
+
+## Crossed corners
+
+`make crossed` ran each block's shortest bench at ss, 85 C, 1.5 V; ff, 85 C, 1.5 V; ff, -20 C, 2.5 V;
+and tt with slow and with fast passives, and the core in open loop at ss, 85 C, 1.5 V with both
+capacitor extremes. What missed:
+
+| bench | crossing | figure | limit or budget |
+| --- | --- | --- | --- |
+| drv_edges | ss, 85 C, 1.5 V | duty 56.2 %, rise 57.9 ps | 50 +- 3 %, 40 ps |
+| bias_step | ss, 85 C, 1.5 V | BP 23.6 mV off at the decision | 20 mV |
+| det_harmonic | ff, -20 C, 2.5 V | trip shift 0.16 dB | 0.15 dB |
+| openloop | ss, 85 C, 1.5 V, cap bcs | 10.60 dBm at code 111 (11.87 with cap wcs) | 11 dBm |
+
+Everything else held: the network ratio is 2.13 or more, the level shifter flips in 2.1 ns or
+less, the bias cell settles in 212 ns or less, and the comparator decides in 2.7 ns or less. The
+misses stay on the pending list.
 
 ## Detector and bias
 
@@ -123,6 +210,13 @@ This costs decision time (0.66 to 1.6 ns at tt).
 latch pair is now 8u/0.4u and the loads 20 kohm, for 2.3 mV from five mismatch seeds.
 
 ## Simulation
+
+**The core costs about 2 s of CPU per simulated nanosecond.** The lv chain, the selectors and the
+bias buffers doubled the device count of the first cut, and a loop point (trim table, offset ramp
+and 780 ns of closed loop) takes about 35 CPU-minutes. A 20 ps step ran 15 % faster but the
+rejected steps sent Icarus back in time, and reltol 2e-3 stopped the bias cell's release at ff on
+a too-small step, so both stay at their earlier values.
+
 
 **The whole-macro transient ran at 9 CPU-seconds per nanosecond.** A `.tran 2p` step caps ngspice's
 internal step at 2 ps. The benches now use a 10 ps step and the default trapezoidal integration,
