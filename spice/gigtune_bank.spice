@@ -89,9 +89,11 @@ XCWX2N X2N VSS cparasitic c=40f   ; 200 um plate strap
 * BP for PL, so the on path keeps 0.5 V of overdrive at a 1.5 V store, where an hv pass device
 * between BP and the store has almost none. Small hv switches move the lv gates, INN between
 * 0 and BN, INP between BP and the store. The hv pulls to VSS and the store hold the lines off
-* in power-down, when BN and BP sit at the rails.
+* in power-down, when BN and BP sit at the rails. INN has an NMOS beside its PMOS pull-up, since
+* with BN at ground in power-down the PMOS alone left it floating.
 XSI0ND INN0 ENS0 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
 XSI0NU INN0 ENS0 BN BN sg13_hv_pmos w=1.2u l=0.40u ng=1
+XSI0NV INN0 ENSB0 BN VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
 XS0NA NL0 INN0 BN BN sg13_lv_pmos w=15.0u l=0.13u ng=4   ; 200 ohm, a quarter of the R_b in parallel
 XS0NO NL0 ENSB0 VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
 XSI0PU INP0 ENSB0 VSTORE VSTORE sg13_hv_pmos w=1.0u l=0.40u ng=1
@@ -103,6 +105,7 @@ XS0PO PL0 ENS0 VSTORE VSTORE sg13_hv_pmos w=1.2u l=0.40u ng=1
 * unit 1 bias line selectors
 XSI1ND INN1 ENS1 VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
 XSI1NU INN1 ENS1 BN BN sg13_hv_pmos w=2.4u l=0.40u ng=1
+XSI1NV INN1 ENSB1 BN VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
 XS1NA NL1 INN1 BN BN sg13_lv_pmos w=30.0u l=0.13u ng=8   ; 100 ohm, a quarter of the R_b in parallel
 XS1NO NL1 ENSB1 VSS VSS sg13_hv_nmos w=2.4u l=0.45u ng=1
 XSI1PU INP1 ENSB1 VSTORE VSTORE sg13_hv_pmos w=1.2u l=0.40u ng=1
@@ -114,6 +117,7 @@ XS1PO PL1 ENS1 VSTORE VSTORE sg13_hv_pmos w=2.4u l=0.40u ng=1
 * unit 2 bias line selectors
 XSI2ND INN2 ENS2 VSS VSS sg13_hv_nmos w=2.4u l=0.45u ng=1
 XSI2NU INN2 ENS2 BN BN sg13_hv_pmos w=4.8u l=0.40u ng=1
+XSI2NV INN2 ENSB2 BN VSS sg13_hv_nmos w=2.4u l=0.45u ng=1
 XS2NA NL2 INN2 BN BN sg13_lv_pmos w=60.0u l=0.13u ng=15   ; 50 ohm, a quarter of the R_b in parallel
 XS2NO NL2 ENSB2 VSS VSS sg13_hv_nmos w=4.8u l=0.45u ng=1
 XSI2PU INP2 ENSB2 VSTORE VSTORE sg13_hv_pmos w=2.4u l=0.40u ng=1

@@ -24,9 +24,11 @@ XRFNP GPFN PLF VSS rppd w=4.25u l=2.00u b=0   ; 124 ohm, 1.8 ns
 * BP for PL, so the on path keeps 0.5 V of overdrive at a 1.5 V store, where an hv pass device
 * between BP and the store has almost none. Small hv switches move the lv gates, INN between
 * 0 and BN, INP between BP and the store. The hv pulls to VSS and the store hold the lines off
-* in power-down, when BN and BP sit at the rails.
+* in power-down, when BN and BP sit at the rails. INN has an NMOS beside its PMOS pull-up, since
+* with BN at ground in power-down the PMOS alone left it floating.
 XSIFND INNF ENS VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=1
 XSIFNU INNF ENS BN BN sg13_hv_pmos w=8.0u l=0.40u ng=2
+XSIFNV INNF ENSB BN VSS sg13_hv_nmos w=4.0u l=0.45u ng=1
 XSFNA NLF INNF BN BN sg13_lv_pmos w=100.0u l=0.13u ng=25   ; 30 ohm, a quarter of the R_b in parallel
 XSFNO NLF ENSB VSS VSS sg13_hv_nmos w=8.0u l=0.45u ng=2
 XSIFPU INPF ENSB VSTORE VSTORE sg13_hv_pmos w=4.0u l=0.40u ng=1
