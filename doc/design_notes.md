@@ -109,6 +109,12 @@ The ramp now runs from 6 mV below to 42 mV above the table value in 2 mV steps, 
 REF minus DET over the two carrier periods before the decision, read through a straight line
 fitted to the ramp, since the crest ripple and the latch's kickback made the raw levels non-monotonic.
 
+**The loop bench's operating point failed at ss, 2.5 V.** The loop deck starts with PD asserted, and
+there the new selectors left INN floating: BN sits at ground in power-down, so the PMOS that pulls
+INN up to BN has no gate drive. An NMOS from BN, driven by ENSB, now sits beside it. The operating
+point still failed after that, so the loop decks shunt every node to ground with 10 Gohm, which
+costs well under 1 uA; the node that floats has not been found yet.
+
 **The trim table read units that had not settled.** With the old selectors the table's code 011 read
 41 mV low at tt, and at ss code 100 read below code 011. The code slots are now 16 ns after a 40 ns
 lead.
