@@ -26,10 +26,10 @@ IREF_LOW, IREF_HIGH = 8e-6, 16e-6
 # offset ramp, decided on the falling edges of a 125 MHz tester clock
 RAMP_LEAD_NS = 40
 TESTER_PERIOD_NS = 8
-RAMP_DECISIONS = 24
+RAMP_DECISIONS = 16
 # The peak detector creeps up for about 100 ns after a code change, while the table reads it
 # 16 ns after the step, as the loop's first decision does. The held code's DET therefore ends
-# 20 to 35 mV above its table value, and the ramp reaches well above it.
+# 20 to 35 mV above its table value, and the ramp reaches well above it, in 3 mV steps.
 RAMP_RANGE_V = (-6e-3, 42e-3)
 CMP_READ_NS = 3
 
@@ -161,7 +161,7 @@ def comparator_offset(corner, includes, code, detector, references):
                       iref=f"pwl(0 {irefs[0]} {lead} {irefs[0]} {stop} {irefs[1]})",
                       saves="v(det) v(ref) v(cmp)", stop=f"{stop}")
     raw = corner.folder / "offset.raw"
-    bench.run(deck, corner.folder, "offset", minutes=20, raw=raw)
+    bench.run(deck, corner.folder, "offset", minutes=30, raw=raw)
     waves = rawfile.read(raw)
     t = waves["time"]
     decide = period * np.arange(np.ceil(lead / period) + 1, np.floor(stop / period) + 1) + 50e-12
@@ -184,7 +184,7 @@ def closed_loop(corner, includes, iref):
                        vdig="{vdig}", temp=corner.temp, clock=LOOP_CLOCK, pd_start="{vrail}", pd_edge=f"{release}",
                        pd_after=f"{release + 1e-9}", pd_end=0, iref=f"{iref}", currents=currents, stop=f"{stop}")
     raw = corner.folder / "loop.raw"
-    bench.run(deck, corner.folder, "loop", minutes=40, raw=raw)
+    bench.run(deck, corner.folder, "loop", minutes=75, raw=raw)
     waves = rawfile.read(raw)
     t = waves["time"]
     v_load = waves["v(sec_p)"] - waves["v(sec_n)"]
