@@ -36,10 +36,11 @@ from power-down release); CI runs every corner and the mismatch samples and prin
 | row (the specification's) | limit | result | bench, corner |
 | --- | --- | --- | --- |
 | closed loop at typical, from power-down release | 11 to 13 dBm | 11.90 dBm, code 011, settled in 524 ns | loop, tt, 2.0 V |
-| closed loop at the empty store | 11 to 13 dBm | ss 12.35 dBm (code 110); tt 10.90 to 10.97 dBm (code 101), not met | loop, ss and tt, 1.5 V |
+| closed loop at ss | 11 to 13 dBm | 12.06, 12.15 and 12.14 dBm at 1.5, 2.0 and 2.5 V (codes 110, 100, 011), settled in 593, 563 and 509 ns | loop, ss (a local .ci/run in a clean clone, stopped before its end) |
+| closed loop at tt, 1.5 V | 11 to 13 dBm | 10.90 to 10.97 dBm (code 101), not met | loop, tt, 1.5 V |
 | spread before trim | printed | 12.72 dBm with the typical part's reference | loop, tt, 2.0 V |
 | open-loop range, code 111 over 000 | at least 6 dB | 6.38 dB | openloop, tt, 2.0 V |
-| efficiency at 1.5 V | at least 15 % | not met: 10.5 % (tt) and 11.1 % (ss) at code 111 in open loop | openloop, 1.5 V |
+| efficiency at 1.5 V | at least 15 % | not met: 10.9 % in closed loop at ss; 10.5 % (tt) and 11.1 % (ss) at code 111 in open loop | loop and openloop, 1.5 V |
 | store current in power-down | at most 1 uA | 0.092 uA (rail 17 uA with the carrier running) | pdown, ff, 2.5 V |
 | auxiliary current | at most 500 uA | 250 uA | current, tt |
 | bias start-up, IB, BN and BP | at most 300 ns | 132 to 228 ns | startup, every corner, 1.5 and 2.5 V |

@@ -217,6 +217,13 @@ latch pair is now 8u/0.4u and the loads 20 kohm, for 2.3 mV from five mismatch s
 
 ## Simulation
 
+**The loop bench ran past its time limit with every core busy.** In a clean-clone run of .ci/run the
+first eight loop points ran side by side, and the tt and ff points were stopped by signoff's
+45-minute limit during their closed loop (the ss points finished in time). The loop bench now has
+110 minutes, its decks 30 to 75, and the offset ramp 16 decisions instead of 24. The fifteen loop
+points cost about 600 CPU-minutes, so a full CI run takes roughly 90 to 100 minutes on 8 cores,
+more than the 60 minutes aimed at.
+
 **The core costs about 2 s of CPU per simulated nanosecond.** The lv chain, the selectors and the
 bias buffers doubled the device count of the first cut, and a loop point (trim table, offset ramp
 and 780 ns of closed loop) takes about 35 CPU-minutes. A 20 ps step ran 15 % faster but the
