@@ -150,7 +150,7 @@ so it is expected to stay out of reach. The records so far, from the openloop be
 | 1 | eight-stage DC-coupled driver | nothing at 1.5 V; 6.5 % at 2.0 V, code 111, tt (driver 177 mW, stage 154 mW, 23 mW out) |
 | 2 | four AC-coupled stages | nothing at 1.5 V; 8.5 % at 2.0 V, code 111, tt (driver 134 mW, stage 162 mW) |
 
-| 3 | lv chain on the 1.2 V rail, AC-coupled gates, rail counted at the store voltage | code 111 in open loop at 1.5 V: 10.5 % at tt (12.5 dBm, stage 69 mW, chain 100 mW), 11.1 % at ss, -20 C, 9.6 % at ss, 85 C; closed loop 7.6 % at tt, 2.0 V (code 011, stage 87 mW, chain 117 mW) |
+| 3 | lv chain on the 1.2 V rail, AC-coupled gates, rail counted at the store voltage | closed loop at 1.5 V: 10.9 % at ss (code 110, 12.06 dBm); code 111 in open loop at 1.5 V: 10.5 % at tt (12.5 dBm, stage 69 mW, chain 100 mW), 11.1 % at ss, -20 C, 9.6 % at ss, 85 C; closed loop 7.6 % at tt, 2.0 V (code 011, stage 87 mW, chain 117 mW) |
 
 Attempt 3 is the first to give output at 1.5 V, but it does not reach 15 %. The chain charges about
 5.8 pF of coupled gate a side at 2.45 GHz at twice the ideal C V^2 f, and the stage hard-switches the
