@@ -148,32 +148,63 @@ def trim_table(corner, includes):
     return measure.dbm(powers), np.array(detectors), references
 
 
+def tester_clock():
+    """The tester's comparator clock, falling edges every TESTER_PERIOD_NS."""
+    period = TESTER_PERIOD_NS * 1e-9
+    return f"pulse(0 {{vrail}} {period / 2} 100p 100p {period / 2 - 100e-12} {period})"
+
+
+def held_code(code):
+    return HELD_CODE.format(**{f"bit{bit}": "{vrail}" if code >> bit & 1 else 0 for bit in range(3)})
+
+
+def tester_decisions(lead, stop):
+    """Falling tester-clock edges after the lead whose decision can be read before the stop."""
+    period = TESTER_PERIOD_NS * 1e-9
+    decide = period * np.arange(np.ceil(lead / period) + 1, np.floor(stop / period) + 1) + 50e-12
+    return decide[decide + CMP_READ_NS * 1e-9 < stop]
+
+
+def reads_below(waves, decide, vdig):
+    """The comparator's decision after each edge: True where it reports DET below REF."""
+    return np.interp(decide + CMP_READ_NS * 1e-9, waves["time"], waves["v(cmp)"]) > vdig / 2
+
+
 def comparator_offset(corner, includes, code, detector, references):
     """REF minus DET at which the comparator flips, from an IREF ramp at the given code."""
-    period = TESTER_PERIOD_NS * 1e-9
     lead = RAMP_LEAD_NS * 1e-9
-    stop = lead + (RAMP_DECISIONS + 1) * period
+    stop = lead + (RAMP_DECISIONS + 1) * TESTER_PERIOD_NS * 1e-9
     irefs = [measure.line_through(IREF_LOW, references[0], IREF_HIGH, references[1], detector + offset)
              for offset in RAMP_RANGE_V]
-    clock = f"pulse(0 {{vrail}} {period / 2} 100p 100p {period / 2 - 100e-12} {period})"
-    held = HELD_CODE.format(**{f"bit{bit}": "{vrail}" if code >> bit & 1 else 0 for bit in range(3)})
-    deck = _trim_deck(corner, includes, purpose=f"comparator offset at code {code:03b}", clock=clock, codes=held,
-                      iref=f"pwl(0 {irefs[0]} {lead} {irefs[0]} {stop} {irefs[1]})",
+    deck = _trim_deck(corner, includes, purpose=f"comparator offset at code {code:03b}", clock=tester_clock(),
+                      codes=held_code(code), iref=f"pwl(0 {irefs[0]} {lead} {irefs[0]} {stop} {irefs[1]})",
                       saves="v(det) v(ref) v(cmp)", stop=f"{stop}")
     raw = corner.folder / "offset.raw"
     bench.run(deck, corner.folder, "offset", minutes=30, raw=raw)
     waves = rawfile.read(raw)
     t = waves["time"]
-    decide = period * np.arange(np.ceil(lead / period) + 1, np.floor(stop / period) + 1) + 50e-12
-    decide = decide[decide + CMP_READ_NS * 1e-9 < stop]
+    decide = tester_decisions(lead, stop)
     # DET carries the crest ripple and the latch's kickback, so each level is REF minus DET over
     # the two carrier periods before the decision, read through a straight line fitted to the ramp.
     window = 2 / F0
     difference = waves["v(ref)"] - waves["v(det)"]
     levels = np.array([measure.mean(t, difference, when - window, when) for when in decide])
     levels = np.polyval(np.polyfit(decide, levels, 1), decide)
-    below = np.interp(decide + CMP_READ_NS * 1e-9, t, waves["v(cmp)"]) > corner.vdig / 2
-    return measure.flip_point(levels, below)
+    return measure.flip_point(levels, reads_below(waves, decide, corner.vdig))
+
+
+class Trim:
+    """A part's production trim at 2.0 V and 27 C: its table, the comparator's offset and IREF."""
+
+    def __init__(self, corner, includes):
+        self.power_dbm, self.detector, self.references = trim_table(corner, includes)
+        self.det_trip = measure.trip_level(self.power_dbm, self.detector, TRIP_DBM)
+        self.above, _ = measure.settle_code(self.power_dbm, self.detector, self.det_trip)
+        self.offset = comparator_offset(corner, includes, self.above, self.detector[self.above], self.references)
+        self.iref = measure.line_through(IREF_LOW, self.references[0], IREF_HIGH, self.references[1],
+                                         self.det_trip + self.offset)
+        if not 0 < self.iref < 100e-6:
+            raise bench.BenchError(f"trim gives IREF {self.iref * 1e6:.2f} uA, outside the source's range")
 
 
 def closed_loop(corner, includes, iref):
@@ -223,22 +254,17 @@ def closed_loop(corner, includes, iref):
 def main():
     corner = bench.Corner()
     includes = bench.includes(bench.PARENTS + bench.BENCH_PARTS)
-    power_dbm, detector, references = trim_table(corner, includes)
-    for index, (level, volts) in enumerate(zip(power_dbm, detector)):
+    trim = Trim(corner, includes)
+    for index, (level, volts) in enumerate(zip(trim.power_dbm, trim.detector)):
         print(f"trim code {index:03b}: {level:6.2f} dBm  det {volts:.4f} V")
-    det_trip = measure.trip_level(power_dbm, detector, TRIP_DBM)
-    above, _ = measure.settle_code(power_dbm, detector, det_trip)
-    offset = comparator_offset(corner, includes, above, detector[above], references)
-    print(f"comparator flips {offset * 1e3:.2f} mV above DET at code {above:03b}")
+    print(f"comparator flips {trim.offset * 1e3:.2f} mV above DET at code {trim.above:03b}")
 
-    iref = measure.line_through(IREF_LOW, references[0], IREF_HIGH, references[1], det_trip + offset)
-    if not 0 < iref < 100e-6:
-        raise bench.BenchError(f"trim gives IREF {iref * 1e6:.2f} uA, outside the source's range")
+    references = trim.references
     typical_ref = references[0] + (IREF_TYPICAL - IREF_LOW) * (references[1] - references[0]) / (IREF_HIGH - IREF_LOW)
-    _, pretrim = measure.settle_code(power_dbm, detector, typical_ref - offset)
-    figures = closed_loop(corner, includes, iref)
-    figures |= {"pretrim_dbm": pretrim, "iref_ua": iref * 1e6, "det_trip_v": det_trip, "cmp_offset_mv": offset * 1e3,
-                "range_trim_db": float(power_dbm[-1] - power_dbm[0])}
+    _, pretrim = measure.settle_code(trim.power_dbm, trim.detector, typical_ref - trim.offset)
+    figures = closed_loop(corner, includes, trim.iref)
+    figures |= {"pretrim_dbm": pretrim, "iref_ua": trim.iref * 1e6, "det_trip_v": trim.det_trip,
+                "cmp_offset_mv": trim.offset * 1e3, "range_trim_db": float(trim.power_dbm[-1] - trim.power_dbm[0])}
     bench.report(figures)
 
 

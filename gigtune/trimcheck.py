@@ -19,16 +19,14 @@ POWER_WINDOW_NS = 4
 
 def check(corner, includes, code, expected_dbm, iref):
     """Power in dBm at which the comparator flips while VSTORE_PA ramps at the held code."""
-    period = loop.TESTER_PERIOD_NS * 1e-9
     lead = loop.RAMP_LEAD_NS * 1e-9
-    stop = lead + (DECISIONS + 1) * period
+    stop = lead + (DECISIONS + 1) * loop.TESTER_PERIOD_NS * 1e-9
     # Class-D power goes with the supply squared, so this ramp centres the trip.
     centre = 2.0 * 10 ** ((loop.TRIP_DBM - expected_dbm) / 20)
     low, high = centre * (1 - SPAN / 2), centre * (1 + SPAN / 2)
-    clock = f"pulse(0 {{vrail}} {period / 2} 100p 100p {period / 2 - 100e-12} {period})"
-    held = loop.HELD_CODE.format(**{f"bit{bit}": "{vrail}" if code >> bit & 1 else 0 for bit in range(3)})
-    deck = loop._trim_deck(corner, includes, purpose=f"trip check at code {code:03b}", clock=clock, codes=held,
-                           iref=f"{iref}", saves="v(sec_p) v(sec_n) v(cmp)", stop=f"{stop}")
+    deck = loop._trim_deck(corner, includes, purpose=f"trip check at code {code:03b}", clock=loop.tester_clock(),
+                           codes=loop.held_code(code), iref=f"{iref}", saves="v(sec_p) v(sec_n) v(cmp)",
+                           stop=f"{stop}")
     deck = deck.replace("vspa vspa_s 0 {vsup}", f"vspa vspa_s 0 pwl(0 {low} {lead} {low} {stop} {high})")
     if f"pwl(0 {low}" not in deck:
         raise bench.BenchError("the stage's store source was not found in the trim deck")
@@ -36,28 +34,22 @@ def check(corner, includes, code, expected_dbm, iref):
     bench.run(deck, corner.folder, "trimcheck", minutes=20, raw=raw)
     waves = rawfile.read(raw)
     t, v_load = waves["time"], waves["v(sec_p)"] - waves["v(sec_n)"]
-    decide = period * np.arange(np.ceil(lead / period) + 1, np.floor(stop / period) + 1) + 50e-12
-    decide = decide[decide + loop.CMP_READ_NS * 1e-9 < stop]
+    decide = loop.tester_decisions(lead, stop)
     window = loop._whole_periods(POWER_WINDOW_NS * 1e-9)
     levels = measure.dbm([measure.power(t, v_load, loop.R_LOAD, when - window, when) for when in decide])
     # The supply ripple puts a few hundredths of a dB on each window, so the ramp is read through
     # a straight line fitted to the windows.
     levels = np.polyval(np.polyfit(decide, levels, 1), decide)
-    below = np.interp(decide + loop.CMP_READ_NS * 1e-9, t, waves["v(cmp)"]) > corner.vdig / 2
-    return measure.flip_point(levels, below)
+    return measure.flip_point(levels, loop.reads_below(waves, decide, corner.vdig))
 
 
 def main():
     corner = bench.Corner()
     includes = bench.includes(bench.PARENTS + bench.BENCH_PARTS)
-    power_dbm, detector, references = loop.trim_table(corner, includes)
-    det_trip = measure.trip_level(power_dbm, detector, loop.TRIP_DBM)
-    above, _ = measure.settle_code(power_dbm, detector, det_trip)
-    offset = loop.comparator_offset(corner, includes, above, detector[above], references)
-    iref = measure.line_through(loop.IREF_LOW, references[0], loop.IREF_HIGH, references[1], det_trip + offset)
-    trip_dbm = check(corner, includes, above, power_dbm[above], iref)
-    bench.report({"trip_dbm": trip_dbm, "trip_err_db": trip_dbm - loop.TRIP_DBM, "cmp_offset_mv": offset * 1e3,
-                  "iref_ua": iref * 1e6})
+    trim = loop.Trim(corner, includes)
+    trip_dbm = check(corner, includes, trim.above, trim.power_dbm[trim.above], trim.iref)
+    bench.report({"trip_dbm": trip_dbm, "trip_err_db": trip_dbm - loop.TRIP_DBM, "cmp_offset_mv": trim.offset * 1e3,
+                  "iref_ua": trim.iref * 1e6})
 
 
 if __name__ == "__main__":

@@ -113,7 +113,12 @@ fitted to the ramp, since the crest ripple and the latch's kickback made the raw
 there the new selectors left INN floating: BN sits at ground in power-down, so the PMOS that pulls
 INN up to BN has no gate drive. An NMOS from BN, driven by ENSB, now sits beside it. The operating
 point still failed after that, so the loop decks shunt every node to ground with 10 Gohm, which
-costs well under 1 uA; the node that floats has not been found yet.
+costs well under 1 uA. An operating point of the loop deck at ss, -20 C, 2.5 V with PD asserted,
+solved once with 1 Gohm and once with 100 Gohm shunts, shows which nodes have no path but leakage:
+the inner nodes of the chain's series stacks (XNS and XPS of every segment, BS_P and BS_N), which
+sit between two devices that PD turns off, and the P replica diode VRP, whose current source is off.
+They move by 0.3 to 0.4 V between the two solutions. None of them is a circuit fault, because each
+one is the middle of an off stack or the gate of an off device, and leakage sets it in silicon.
 
 **The trim table read units that had not settled.** With the old selectors the table's code 011 read
 41 mV low at tt, and at ss code 100 read below code 011. The code slots are now 16 ns after a 40 ns
