@@ -59,12 +59,14 @@ SHARED = """.include "{header}"
 vclk clk_s 0 {clock}
 rclk clk_s clk32 100
 
-* XSPICE bridges make ngspice cut trtol to 1, which costs 1.7 times the time points; the
-* RF edges are then resolved no better, so the default is restored. A 20 ps step ran 15 %
-* faster, but the rejected steps it brought sent Icarus back in time ("time reversal").
+* XSPICE bridges make ngspice cut trtol to 1, which costs 1.7 times the time points and
+* resolves the RF edges no better. With the 10 ps step, trtol 12 read the same power within
+* 0.002 dB as trtol 7, with a sixth as many rejected steps and 10 % less time. A 20 ps step was
+* 30 % faster but read 0.08 dB high, and its rejected steps sent Icarus back in time ("time
+* reversal").
 * With PD asserted at ss, 2.5 V the operating point did not converge; 10 Gohm from every node
 * to ground lets it, at a cost of well under 1 uA.
-.options xtrtol=7 rshunt=1e10
+.options xtrtol=12 rshunt=1e10
 
 * power-down and trim current
 vpd pd_s 0 pwl(0 {pd_start} {pd_edge} {pd_start} {pd_after} {pd_end})

@@ -85,45 +85,55 @@ XCWX2N X2N VSS cparasitic c=40f   ; 200 um plate strap
 
 * unit 0 bias line selectors
 * Selectors scale with the unit's line charge, 0.15, 0.3 and 0.6 of the fixed segment's.
+* While a unit settles, both sides' gates draw the same way through the shared selector, so
+* the lv pass devices are sized to about a tenth (PL) and an eighth (NL) of the R_b in parallel.
 * A line is switched by an lv device in its own bias domain, BN to VSS for NL and VSTORE to
 * BP for PL, so the on path keeps 0.5 V of overdrive at a 1.5 V store, where an hv pass device
 * between BP and the store has almost none. Small hv switches move the lv gates, INN between
 * 0 and BN, INP between BP and the store. The hv pulls to VSS and the store hold the lines off
 * in power-down, when BN and BP sit at the rails. INN has an NMOS beside its PMOS pull-up, since
 * with BN at ground in power-down the PMOS alone left it floating.
+* INP is moved by ENL, a local inverter on ENS, because ENSB of the level shifter falls about
+* 1.2 ns after ENS rises and PL would wait for it.
 XSI0ND INN0 ENS0 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
 XSI0NU INN0 ENS0 BN BN sg13_hv_pmos w=1.2u l=0.40u ng=1
 XSI0NV INN0 ENSB0 BN VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
-XS0NA NL0 INN0 BN BN sg13_lv_pmos w=15.0u l=0.13u ng=4   ; 200 ohm, a quarter of the R_b in parallel
+XS0NA NL0 INN0 BN BN sg13_lv_pmos w=30.0u l=0.13u ng=8   ; 100 ohm
 XS0NO NL0 ENSB0 VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
-XSI0PU INP0 ENSB0 VSTORE VSTORE sg13_hv_pmos w=1.0u l=0.40u ng=1
-XSI0PD INP0 ENSB0 BP VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XSL0P ENL0 ENS0 VSTORE VSTORE sg13_hv_pmos w=1.0u l=0.40u ng=1
+XSL0N ENL0 ENS0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XSI0PU INP0 ENL0 VSTORE VSTORE sg13_hv_pmos w=1.0u l=0.40u ng=1
+XSI0PD INP0 ENL0 BP VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
 XSI0PE INP0 ENS0 BP VSTORE sg13_hv_pmos w=1.0u l=0.40u ng=1
-XS0PA PL0 INP0 BP VSS sg13_lv_nmos w=12.0u l=0.13u ng=3   ; 100 ohm
+XS0PA PL0 INP0 BP VSS sg13_lv_nmos w=30.0u l=0.13u ng=8   ; 50 ohm
 XS0PO PL0 ENS0 VSTORE VSTORE sg13_hv_pmos w=1.2u l=0.40u ng=1
 
 * unit 1 bias line selectors
 XSI1ND INN1 ENS1 VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
 XSI1NU INN1 ENS1 BN BN sg13_hv_pmos w=2.4u l=0.40u ng=1
 XSI1NV INN1 ENSB1 BN VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
-XS1NA NL1 INN1 BN BN sg13_lv_pmos w=30.0u l=0.13u ng=8   ; 100 ohm, a quarter of the R_b in parallel
+XS1NA NL1 INN1 BN BN sg13_lv_pmos w=60.0u l=0.13u ng=16   ; 50 ohm
 XS1NO NL1 ENSB1 VSS VSS sg13_hv_nmos w=2.4u l=0.45u ng=1
-XSI1PU INP1 ENSB1 VSTORE VSTORE sg13_hv_pmos w=1.2u l=0.40u ng=1
-XSI1PD INP1 ENSB1 BP VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
+XSL1P ENL1 ENS1 VSTORE VSTORE sg13_hv_pmos w=1.0u l=0.40u ng=1
+XSL1N ENL1 ENS1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XSI1PU INP1 ENL1 VSTORE VSTORE sg13_hv_pmos w=1.2u l=0.40u ng=1
+XSI1PD INP1 ENL1 BP VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
 XSI1PE INP1 ENS1 BP VSTORE sg13_hv_pmos w=1.2u l=0.40u ng=1
-XS1PA PL1 INP1 BP VSS sg13_lv_nmos w=24.0u l=0.13u ng=6   ; 50 ohm
+XS1PA PL1 INP1 BP VSS sg13_lv_nmos w=60.0u l=0.13u ng=15   ; 25 ohm
 XS1PO PL1 ENS1 VSTORE VSTORE sg13_hv_pmos w=2.4u l=0.40u ng=1
 
 * unit 2 bias line selectors
 XSI2ND INN2 ENS2 VSS VSS sg13_hv_nmos w=2.4u l=0.45u ng=1
 XSI2NU INN2 ENS2 BN BN sg13_hv_pmos w=4.8u l=0.40u ng=1
 XSI2NV INN2 ENSB2 BN VSS sg13_hv_nmos w=2.4u l=0.45u ng=1
-XS2NA NL2 INN2 BN BN sg13_lv_pmos w=60.0u l=0.13u ng=15   ; 50 ohm, a quarter of the R_b in parallel
+XS2NA NL2 INN2 BN BN sg13_lv_pmos w=120.0u l=0.13u ng=30   ; 25 ohm
 XS2NO NL2 ENSB2 VSS VSS sg13_hv_nmos w=4.8u l=0.45u ng=1
-XSI2PU INP2 ENSB2 VSTORE VSTORE sg13_hv_pmos w=2.4u l=0.40u ng=1
-XSI2PD INP2 ENSB2 BP VSS sg13_hv_nmos w=2.4u l=0.45u ng=1
+XSL2P ENL2 ENS2 VSTORE VSTORE sg13_hv_pmos w=2.0u l=0.40u ng=1
+XSL2N ENL2 ENS2 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XSI2PU INP2 ENL2 VSTORE VSTORE sg13_hv_pmos w=2.4u l=0.40u ng=1
+XSI2PD INP2 ENL2 BP VSS sg13_hv_nmos w=2.4u l=0.45u ng=1
 XSI2PE INP2 ENS2 BP VSTORE sg13_hv_pmos w=2.4u l=0.40u ng=1
-XS2PA PL2 INP2 BP VSS sg13_lv_nmos w=48.0u l=0.13u ng=12   ; 25 ohm
+XS2PA PL2 INP2 BP VSS sg13_lv_nmos w=120.0u l=0.13u ng=30   ; 10 ohm
 XS2PO PL2 ENS2 VSTORE VSTORE sg13_hv_pmos w=4.8u l=0.40u ng=1
 
 * wiring

@@ -56,18 +56,18 @@ XRP VRP VRP VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ng=1     ; 0.24-0.37 V over V
 XIRP VRP NB2 VSS VSS sg13_hv_nmos w=4u l=1u ng=1            ; 4 uA
 
 * BN buffer
-* RGN ties the amplifier output to the diode of its own load, so the gain is about 40 and
-* the pass gate stays a pole near 40 MHz, above the loop's crossing. The decoupling on
-* BN is the dominant pole. At balance no current flows in RGN, so the pass runs as a
-* mirror of the load.
+* RGN ties the amplifier output to the diode of its own load, so the gain is about 20 and
+* the pass gate stays a pole well above the loop's crossing. The decoupling on BN is the
+* dominant pole. At balance no current flows in RGN, so the pass runs as a mirror of the
+* load.
 XEN1 DN1 BN TN VSS sg13_hv_nmos w=20u l=0.45u ng=4          ; weak inversion, 0.1 V of tail headroom at ss
 XEN2 GN VRN TN VSS sg13_hv_nmos w=20u l=0.45u ng=4
 XTN TN NB2 VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=12         ; 48 uA
 XLN1 DN1 DN1 VSTORE VSTORE sg13_hv_pmos w=60u l=0.4u ng=12
 XLN2 GN DN1 VSTORE VSTORE sg13_hv_pmos w=60u l=0.4u ng=12
-XRGN GN DN1 VSS rhigh w=0.5u l=92u b=0                      ; 300 kohm
+XRGN GN DN1 VSS rhigh w=0.5u l=46u b=0                      ; 150 kohm
 XPN BN GN VSTORE VSTORE sg13_hv_pmos w=60u l=0.4u ng=12     ; about 1 mA at full drive, ss, 1.5 V
-XBLN BN NB2 VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=3         ; 12 uA bleed
+XBLN BN NB2 VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=6         ; 24 uA bleed
 
 * BN overshoot sink
 * BN can only be pulled down by the bleed, so an overshoot after start-up took
@@ -77,11 +77,12 @@ XKN1 ZN GN VSTORE VSTORE sg13_hv_pmos w=15u l=0.4u ng=3
 XKN2 ZN NB2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XKN3 VSS ZN BN BN sg13_hv_pmos w=20u l=0.4u ng=4
 
-* BN decoupling, 60 pF
+* BN decoupling, 45 pF
+* A smaller cap behind a faster loop clears a unit's turn-on charge sooner. Below about 45 pF
+* the empty-line phase margin falls under 50 degrees at 2.5 V.
 XCN1 BN VSS cap_cmim w=100u l=100u
 XCN2 BN VSS cap_cmim w=100u l=100u
 XCN3 BN VSS cap_cmim w=100u l=100u
-XCN4 BN VSS cap_cmim w=100u l=100u
 
 * BP buffer
 XEP1 DP1 BP TP TP sg13_hv_pmos w=20u l=0.4u ng=4            ; wells on the tail, 0.3 V of headroom at ss
@@ -89,9 +90,9 @@ XEP2 GP VRP TP TP sg13_hv_pmos w=20u l=0.4u ng=4
 XTP TP PB2 VSTORE VSTORE sg13_hv_pmos w=8u l=1u ng=2 m=12   ; 48 uA
 XLP1 DP1 DP1 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4
 XLP2 GP DP1 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4
-XRGP GP DP1 VSS rhigh w=0.5u l=93u b=0                      ; 300 kohm
+XRGP GP DP1 VSS rhigh w=0.5u l=46u b=0                      ; 150 kohm
 XPP BP GP VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4
-XBLP BP PB2 VSTORE VSTORE sg13_hv_pmos w=8u l=1u ng=2 m=6   ; 24 uA bleed, gm of the pass sets the loop bandwidth
+XBLP BP PB2 VSTORE VSTORE sg13_hv_pmos w=8u l=1u ng=2 m=12  ; 48 uA bleed, gm of the pass sets the loop bandwidth
 
 * BP overshoot source
 XKP1 ZP GP VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
@@ -100,11 +101,10 @@ XKP4 ZPB ZP VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ng=1
 XKP5 ZPB ZP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XKP3 BP ZPB VSTORE VSTORE sg13_hv_pmos w=20u l=0.4u ng=4
 
-* BP decoupling, 60 pF to the store
+* BP decoupling, 30 pF to the store
+* BP keeps less than BN because its loop has more phase margin to spend.
 XCP1 BP VSTORE cap_cmim w=100u l=100u
 XCP2 BP VSTORE cap_cmim w=100u l=100u
-XCP3 BP VSTORE cap_cmim w=100u l=100u
-XCP4 BP VSTORE cap_cmim w=100u l=100u
 
 * bias lines in power-down
 * ZP is held low so that the inverter on it draws no current while its feed is off.

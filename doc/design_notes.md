@@ -86,6 +86,33 @@ lines were 65 ps at tt and 88 to 99 ps at ss, and code 111 gave 11.79 dBm at ss,
 (openloop). Half as wide again, the chain gives 12.49 dBm there at the same efficiency (11.1 %), so
 the wider chain was kept. Edges of 40 ps at ss would need about 50 % more rail current again.
 
+**The input NAND set the edges at ss.** It drove about 300 um of enable gates at a fan-out near 7,
+and its own output edges were 110 to 143 ps at ss, so the lines behind it stayed at 51.5 ps (NMOS,
+fixed segment) and 56 ps (PMOS) at ss with the DN duty at 58 %. The chain now has five inverting
+stages: the input NAND, a shared buffer at fan-out 2.7, the enable gate, the pre-driver and the
+final, with the finals at fan-out 2 on the DN lines and 2.7 on the DP lines. Each side starts from
+the opposite carrier input, so the odd stage count still puts it in phase. In the enable stacks the
+static device sits at the rail at three times the width of the switching one. Each unit's gate and
+pre-driver are 8 to 29 % wider per farad than the fixed segment's, because wire is a larger share
+of a unit's load, which puts every unit within 1.1 ps of the fixed segment. The attempts, from
+drv_edges (rail current at tt from the same bench):
+
+| attempt | change | DN rise, ss | DP rise, ss | DN duty, ss | rail at tt |
+| --- | --- | --- | --- | --- | --- |
+| before | four stages, fan-out 3 | 51.5 ps | 56.0 ps | 58.1 % | 59.8 mA |
+| 1 | six stages, finals at fan-out 2.4 | 38.5 ps | 46.1 ps | 59.0 % | 65.5 mA |
+| 2 | four stages, input NAND 2.4 times wider | 36.8 ps | 45.4 ps | 60.8 % | 61.5 mA |
+| 3 | five stages cross-fed, fan-out 2.4, units and duty tuned | 40.1 ps | 45.5 ps | 50.3 % | 65.6 mA |
+| 4 | as 3, DN finals at fan-out 2.1, DP at 2.7 | 36.7 ps | 49.3 ps | 49.6 % | 64.7 mA |
+| 5, kept | as 4, fixed DN chain 10 % wider, units retuned | 34.3 ps | 49.3 ps | 49.4 % | 65.5 mA |
+
+Attempt 2 loaded each carrier input with about 165 fF, 2.5 times as much as before, and was
+dropped. The kept chain gives 25.0 and 20.0 ps at tt and ff and 38.0 ps at ss, 85 C, with the duty
+within 49.2 to 51.8 % and the phase within 0.1 deg of 180 at every corner. At tt, 2.0 V it draws
+7.4 % more than before (openloop, pdrv 176.7 mW) and code 111 gives 0.27 dB more. The PMOS lines
+still miss 40 ps at ss (49.3 ps). A trial with the DP finals at fan-out 2 gave 39.5 ps there but
+76 mA at tt, 27 % over the chain before this change, so it was left out, and the row stays open.
+
 **The bias-line selectors could not pass BP at a 1.5 V store.** The first selectors were hv pass
 devices. BP sits one PMOS V_SG plus 0.3 V below the store, only 0.56 V above ground at ss, 1.5 V,
 so neither an hv PMOS (gate at ground) nor an hv NMOS (gate at the store, with body effect) had any
@@ -101,6 +128,26 @@ step was 23.5 mV with a loop gain of 20 (bias_step). The gain is now about 40 (R
 and BP's bleed is 24 uA, which gave 17.4 mV. With 400 kohm on BP the start-up at ss, 2.5 V took 483
 ns, and with 75 pF on BP the step error grew to 22 mV because the loop slowed more than the dip
 shrank. The remaining gate-bias error at the decision is the open G4 item.
+
+**A unit's P gates were 49 mV short at the decision.** With the nodes of unit 2 saved in unit_step
+at ss, -20 C, the 49 mV split into 17 mV on BP itself, 5 mV across the selector and 21 to 27 mV
+between the gate and its line. The last part falls from 185 mV at 4 ns to 38 mV at 10 ns after the
+step, a time constant of 3.5 to 4 ns, twice the 1.8 ns that R_b(C_c + C_gate) gives at tt. The
+drive line's own mean also settles only 5 to 7 ns after the enable. The attempts (unit_step, ss):
+
+| attempt | change | worst gate error |
+| --- | --- | --- |
+| before | BN and BP 60 pF, RGN and RGP 300 kohm, BP bleed 24 uA | 5.3 % |
+| 1 | RGN and RGP 150 kohm, bleeds doubled, 30 pF on each line | 4.97 %, BN loop margin 43.9 deg at 2.5 V |
+| 2 | as 1, INP moved by a local inverter on ENS, not by the level shifter's ENSB, which trails it by 1.2 ns | 4.46 % |
+| 3, kept | as 2 with 45 pF on BN for margin, and the lv selectors twice as wide | 4.68 % with the new chain |
+| 4 | as 3 with every R_b halved | 3.38 % |
+
+Attempt 4 was not kept, because the R_b carry the gate's full swing and halving them cost 0.2 dB at
+code 111 and 0.7 points of efficiency at tt, 2.0 V (openloop). Even with BP and the line exact, the
+gate path alone leaves unit 2 about 2.7 % short. The kept bias cell holds the other rows: BN and BP
+within 17.2 mV 15.6 ns after the step at ss (bias_step), a phase margin of 52 deg or more (bias_loop),
+start-up within 219 ns (startup) and 287 uA of auxiliary current at tt (current). The row stays open.
 
 **The offset ramp never flipped.** The peak detector keeps creeping up for about 100 ns after a code
 change (20 to 35 mV at tt), while the table reads it 16 ns after the step, as the loop's first
