@@ -137,7 +137,7 @@ biased from the store. The change was reviewed in the same way before it was bui
        BP, so BN and BP were loaded by about a milliampere a gate and collapsed at code 000.
      - high
      - The bias end of each segment's R_b is a local line, switched between BN and VSS (NMOS gates)
-       or BP and the store (PMOS gates). BN and BP have 60 pF each and their own buffers. The
+       or BP and the store (PMOS gates). BN has 45 pF and BP 30 pF, each with its own buffer. The
        selectors are lv devices in each line's own bias domain, because hv pass devices between
        BP and the store have no overdrive at 1.5 V.
      - ``benches/bias_step.sp`` (rows ``gate_bias_step_n`` and ``gate_bias_step_p``),
@@ -155,9 +155,9 @@ biased from the store. The change was reviewed in the same way before it was bui
        drive and stage together left efficiency at about 16 % with no margin.
      - medium
      - Biases sit about 0.2 to 0.37 V above the replica threshold at every corner and the off level
-       stays more than 0.1 V below threshold. Code 111 gives at least 11 dBm at ss, 85 C, 1.5 V
-       with either capacitor extreme. Efficiency is not met (efficiency attempt 3 in the design
-       notes).
+       stays more than 0.1 V below threshold. Code 111 gives 11.87 dBm at ss, 85 C, 1.5 V with
+       cap wcs but 10.60 dBm with cap bcs, which stays open (``slow_hot``). Efficiency is not met
+       (efficiency attempt 3 in the design notes).
      - ``benches/openloop.sp`` at ss, 85 C, 1.5 V (``make crossed``), loop bench ``eff_pct`` at
        1.5 V at every corner
    * - G4
@@ -165,9 +165,10 @@ biased from the store. The change was reviewed in the same way before it was bui
        decision 15.6 ns after the code change its gates were short of their bias and the detector
        read low.
      - medium
-     - R_b(C_c + C_gate) is 1.8 ns and the level shifter flips in 1.7 ns at ss, -20 C. The
-       remaining error comes from BP, which sinks the unit's gate charge through a loop of a few
-       MHz. Open.
+     - R_b(C_c + C_gate) is 1.8 ns at tt, and the level shifter flips in 1.7 ns at ss, -20 C.
+       The bias buffers are faster and the P selectors no longer wait for ENSB, which took the
+       error from 5.3 % to 4.68 %. At ss, -20 C the gates settle through R_b with 3.5 to 4 ns and
+       BP is still about 14 mV off, so the row stays open after four recorded attempts.
      - ``benches/unit_step.sp`` at ss (row ``unit_gate_bias``), ``benches/ls_flip.sp`` (rows
        ``level_shifter_rise`` and ``level_shifter_fall``, 3 ns)
    * - G5
@@ -175,5 +176,5 @@ biased from the store. The change was reviewed in the same way before it was bui
        resistors on it.
      - medium
      - The DC resistors on the primary sit over a well held at the stage's mean (node MID). The
-       largest voltage across any device is 3.14 V.
+       largest voltage across any device is 3.31 V.
      - stress bench at ff, 2.5 V, every code, every device of the core (row ``device_stress``)

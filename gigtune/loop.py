@@ -26,11 +26,12 @@ IREF_LOW, IREF_HIGH = 8e-6, 16e-6
 # offset ramp, decided on the falling edges of a 125 MHz tester clock
 RAMP_LEAD_NS = 40
 TESTER_PERIOD_NS = 8
-RAMP_DECISIONS = 16
+RAMP_DECISIONS = 24
 # The peak detector creeps up for about 100 ns after a code change, while the table reads it
-# 16 ns after the step, as the loop's first decision does. The held code's DET therefore ends
-# 20 to 35 mV above its table value, and the ramp reaches well above it, in 3 mV steps.
-RAMP_RANGE_V = (-6e-3, 42e-3)
+# 16 ns after the step, as the loop's first decision does. The held code's DET therefore sits
+# 15 to 35 mV above its table value during the ramp, and REF trails the IREF ramp by about
+# 10 mV, so the ramp is set to reach 72 mV above the table value, in 3 mV steps.
+RAMP_RANGE_V = (0.0, 72e-3)
 CMP_READ_NS = 3
 
 # closed loop
@@ -200,6 +201,9 @@ class Trim:
 
     def __init__(self, corner, includes):
         self.power_dbm, self.detector, self.references = trim_table(corner, includes)
+        for index, (level, volts) in enumerate(zip(self.power_dbm, self.detector)):
+            print(f"trim code {index:03b}: {level:6.2f} dBm  det {volts:.4f} V")
+        sys.stdout.flush()
         self.det_trip = measure.trip_level(self.power_dbm, self.detector, TRIP_DBM)
         self.above, _ = measure.settle_code(self.power_dbm, self.detector, self.det_trip)
         self.offset = comparator_offset(corner, includes, self.above, self.detector[self.above], self.references)
@@ -257,8 +261,6 @@ def main():
     corner = bench.Corner()
     includes = bench.includes(bench.PARENTS + bench.BENCH_PARTS)
     trim = Trim(corner, includes)
-    for index, (level, volts) in enumerate(zip(trim.power_dbm, trim.detector)):
-        print(f"trim code {index:03b}: {level:6.2f} dBm  det {volts:.4f} V")
     print(f"comparator flips {trim.offset * 1e3:.2f} mV above DET at code {trim.above:03b}")
 
     references = trim.references

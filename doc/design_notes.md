@@ -152,9 +152,13 @@ start-up within 219 ns (startup) and 287 uA of auxiliary current at tt (current)
 **The offset ramp never flipped.** The peak detector keeps creeping up for about 100 ns after a code
 change (20 to 35 mV at tt), while the table reads it 16 ns after the step, as the loop's first
 decision does. A ramp of +-8 mV around the table value stayed below DET at every corner (loop bench).
-The ramp now runs from 6 mV below to 42 mV above the table value in 2 mV steps, and each level is
-REF minus DET over the two carrier periods before the decision, read through a straight line
-fitted to the ramp, since the crest ripple and the latch's kickback made the raw levels non-monotonic.
+Each level is REF minus DET over the two carrier periods before the decision, read through a
+straight line fitted to the ramp, since the crest ripple and the latch's kickback made the raw
+levels non-monotonic. With the five-stage chain the held code's DET sat 15 to 35 mV above its table
+value and REF trailed the IREF ramp by about 10 mV, so a ramp to 42 mV above the table value
+flipped on its last decision at ss and ff and not at all at tt (a .ci/run stopped for it). The
+ramp now runs 24 decisions from the table value to 72 mV above it, and at tt, ss, ff and two
+mismatch samples it flips on decision 10 to 13, with at least 27 mV to spare either way.
 
 **The loop bench's operating point failed at ss, 2.5 V.** The loop deck starts with PD asserted, and
 there the new selectors left INN floating: BN sits at ground in power-down, so the PMOS that pulls
