@@ -22,47 +22,70 @@ runs at 131 ps a stage at tt and 167 ps at ss, 85 C, against the carrier's 204 p
 the first cut's hv chain gave no output at 1.5 V at any corner. The lv chain drives each hv switch
 gate through its own MIM, and the gate is biased from the store side (BN one hv NMOS V_GS plus
 about 0.3 V above ground, BP likewise below the store), so the gate swing no longer shrinks with
-the store. Code 111 at 1.5 V now gives 12.49 dBm at ss, -20 C and
-11.87 (cap wcs) and 10.60 (cap bcs) dBm at ss, 85 C (openloop, make crossed). The rail's current is counted at the store voltage in
-every efficiency figure, because the patch makes the 1.2 V rail from the store.
+the store. Its NMOS drive lines rise in 34 ps at ss, and the closed loop now holds 11.8 to 12.6 dBm
+from 1.5 to 2.5 V at every corner. The rail's current is counted at the store voltage in every
+efficiency figure, because the patch makes the 1.2 V rail from the store.
 
 ## Results
 
-Every figure comes from the schematic (hand-written SPICE with kit junction areas and estimated
-wire loads, no layout yet), from `signoff sim` runs of the named bench at the named corner on this
-tree. The closed-loop figures are from single loop points (trim at 2.0 V and 27 C, then the loop
-from power-down release); CI runs every corner and the mismatch samples and prints the rest.
+Every figure below comes from the schematic (hand-written SPICE with kit junction areas and
+estimated wire loads, no layout yet). They are the figures of one `.ci/run` of commit afd7571 in a
+clean clone on 8 cores, which took 103 minutes. Each is the worst over the corners, supplies and
+mismatch samples that its row names, so a result gives the least and the greatest value with the
+point of each. Closed-loop points trim the part at 2.0 V and 27 C, then run the whole macro from
+power-down release. Stretch rows are printed and gate nothing.
 
-| row (the specification's) | limit | result | bench, corner |
+| row | limit | result | bench and points |
 | --- | --- | --- | --- |
-| closed loop at typical, from power-down release | 11 to 13 dBm | 11.90 dBm, code 011, settled in 524 ns | loop, tt, 2.0 V |
-| closed loop at ss | 11 to 13 dBm | 12.06, 12.15 and 12.14 dBm at 1.5, 2.0 and 2.5 V (codes 110, 100, 011), settled in 593, 563 and 509 ns | loop, ss (a local .ci/run in a clean clone, stopped before its end) |
-| closed loop at tt, 1.5 V | 11 to 13 dBm | 10.90 to 10.97 dBm (code 101), not met | loop, tt, 1.5 V |
-| spread before trim | printed | 12.72 dBm with the typical part's reference | loop, tt, 2.0 V |
-| open-loop range, code 111 over 000 | at least 6 dB | 6.38 dB | openloop, tt, 2.0 V |
-| efficiency at 1.5 V | at least 15 % | not met: 10.9 % in closed loop at ss; 10.5 % (tt) and 11.1 % (ss) at code 111 in open loop | loop and openloop, 1.5 V |
-| store current in power-down | at most 1 uA | 0.092 uA (rail 17 uA with the carrier running) | pdown, ff, 2.5 V |
-| auxiliary current | at most 500 uA | 250 uA | current, tt |
-| bias start-up, IB, BN and BP | at most 300 ns | 132 to 228 ns | startup, every corner, 1.5 and 2.5 V |
-| largest voltage across a device | at most 3.6 V | 3.14 V | stress, ff, 2.5 V |
+| function_typical | 11 to 13 dBm | 12.13 dBm (tt vdd=2.0) | loop, 1 point |
+| function_corners | at least 1 | 1 (tt vdd=1.5) | loop, 9 points |
+| closed_loop_power | 11 to 13 dBm | 11.78 to 12.59 dBm (ss vdd=2.0; ss vdd=2.5) | loop, 9 points |
+| closed_loop_power_mismatch | 11 to 13 dBm | 11.86 to 12.44 dBm (tt vdd=1.5 sample 1; tt vdd=2.5 sample 2) | loop, 6 points |
+| pretrim_power (stretch) | 11 to 13 dBm | 10.63 to 14.19 dBm (ff vdd=2.0; ss vdd=2.0) | loop, 3 points |
+| open_loop_range | at least 6 dB | 6.398 dB (tt vdd=2.0) | openloop, 1 point |
+| efficiency_low_store | at least 15 % | 7.414 to 10.32 % (ff vdd=1.5; ss vdd=1.5), not met | loop, 3 points |
+| settle_time | at most 1000 ns | 470.2 to 592.7 ns (tt vdd=2.5; ff vdd=1.5) | loop, 6 points |
+| powerdown_current | at most 1 uA | 0.0924 uA (ff) | pdown, 1 point |
+| aux_current | at most 500 uA | 286.8 uA (tt) | current, 1 point |
+| device_stress | at most 3.6 V | 3.305 V (ff) | stress, 1 point |
+| efficiency_typical (stretch) | at least 25 % | 7.486 % (tt vdd=2.0) | loop, 1 point |
+| closed_loop_power_tight (stretch) | 11.5 to 12.5 dBm | 12.07 to 12.36 dBm (tt vdd=1.5; tt vdd=2.5) | loop, 3 points |
+| bias_startup | at most 300 ns | 110.6 to 218.8 ns (ff vdd=2.5; ss vdd=1.5) | startup, 6 points |
+| model_agreement | at most 0.5 dB | no bench yet | model |
+| logic_bench | at most 0 | no figure yet, the bench around the model is not built | logic |
+| logic_reset | at most 0 | 0 (tt) | logic, 1 point |
+| flow_violations | at most 0 | no bench yet | flow |
+| flow_slack_slow | at least 0 ns | no bench yet | flow |
+| flow_slack_fast | at least 0 ns | no bench yet | flow |
+| noise_budget | at most 280 uV | 224.3 to 242.9 uV (ss; ff) | det_noise, 3 points |
+| noise_trip_share | at most 0.1 dB | 0.04518 to 0.04777 dB (ff; ss) | det_noise, 3 points |
+| unit_gate_bias | at most 1 % | 4.675 % (ss), not met | unit_step, 1 point |
+| gate_bias_step_n | at most 20 mV | 0.4466 to 8.621 mV (ff; ss) | bias_step, 3 points |
+| gate_bias_step_p | at most 20 mV | 1.066 to 17.21 mV (ff; ss) | bias_step, 3 points |
+| gate_bias_stability | at least 45 deg | 52.43 to 63.63 deg (ss vdd=2.5; ff vdd=1.5) | bias_loop, 6 points |
+| harmonic_rule | at least 2 | 2.13 to 2.963 (ff; ss) | network, 3 points |
+| trip_harmonic | -0.15 to 0.15 dB | -0.0961 to 0.09462 dB (ss; ff) | det_harmonic, 3 points |
+| trip_temperature | -0.15 to 0.15 dB | -0.002659 to 0.02166 dB (tt temp=27; tt temp=-20) | det_temp, 3 points |
+| driver_edges | at most 40 ps | 19.98 to 34.26 ps (ff; ss) | drv_edges, 3 points |
+| driver_edges_p | at most 40 ps | 27.44 to 49.3 ps (ff; ss), not met | drv_edges, 3 points |
+| driver_duty | 47 to 53 % | 49.22 to 50.63 % (tt; ff) | drv_edges, 3 points |
+| driver_duty_p | 47 to 53 % | 50.25 to 51.78 % (tt; ff) | drv_edges, 3 points |
+| driver_phase | 175 to 185 deg | 179.9 to 179.9 deg (tt; ff) | drv_edges, 3 points |
+| driver_skew | at most 5 ps | 0.4572 to 1.091 ps (ss; ff) | drv_edges, 3 points |
+| supply_ripple | at most 50 mV | 12.79 to 24.4 mV (ss; ff) | openloop, 3 points |
+| level_shifter_rise | at most 3 ns | 0.4934 to 1.12 ns (ff; ss) | ls_flip, 3 points |
+| level_shifter_fall | at most 3 ns | 0.7696 to 1.734 ns (ff; ss) | ls_flip, 3 points |
+| comparator_noise | at most 280 uV | 135.5 to 193.7 uV (ss; ff) | cmp_noise, 3 points |
+| comparator_decision | at most 15 ns | 1.251 to 2.544 ns (ff; ss) | cmp_decide, 3 points |
+| logic_holdoff | at least 1 | 1 (tt) | logic_cosim, 1 point |
 
-The project's own rows from the design review:
-
-| row | limit | result | bench, corner |
-| --- | --- | --- | --- |
-| network, \|Z(3f0)\|/\|Z(f0)\| | at least 2 | 2.13 to 2.96 | network, tt, ss, ff |
-| driver edge at the coupling capacitors | at most 40 ps | 34.3 ps (ff), 40.1 ps (tt), 51.5 ps (ss), not met at tt and ss | drv_edges |
-| level shifter with its selectors | at most 3 ns | 1.12 ns rise, 1.73 ns fall | ls_flip, ss |
-| BN and BP 15.6 ns after unit 2 turns on | at most 20 mV | 14.0 and 17.4 mV | bias_step, ss |
-| BN and BP buffer phase margin | at least 45 deg | 59 deg | bias_loop, ss and ff |
-| unit gate bias at the decision after its step | at most 1 % | 5.3 %, not met | unit_step, ss |
-| detector and comparator noise (estimate from .noise) | at most 280 uV | 224 to 243 uV, six sigma 0.048 dB | det_noise, tt, ss, ff |
-| stage supply ripple | at most 50 mV | 15 mV | openloop, tt |
+Rows left open, each with its best figure and the attempts behind it, are listed in
+`signoff/pending`, which CI prints; the attempts are in `doc/design_notes.md`. The model, the
+logic's bench around it and the flow rows have no bench yet, so they have no figure.
 
 The trim reads the reference through the comparator. After the table of detector voltage against
 code, the first code above the trip is held while IREF ramps under a 125 MHz tester clock, and the
-comparator's flip gives its offset (-2.2 mV at tt), which the reference then carries. The whole
-list of open items, with the best figure of each, is `signoff/pending`, which CI prints.
+comparator's flip gives its offset, which the reference then carries.
 
 ## Commands
 

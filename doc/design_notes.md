@@ -208,7 +208,8 @@ so it is expected to stay out of reach. The records so far, from the openloop be
 
 | 3 | lv chain on the 1.2 V rail, AC-coupled gates, rail counted at the store voltage | closed loop at 1.5 V: 10.9 % at ss (code 110, 12.06 dBm); code 111 in open loop at 1.5 V: 10.5 % at tt (12.5 dBm, stage 69 mW, chain 100 mW), 11.1 % at ss, -20 C, 9.6 % at ss, 85 C; closed loop 7.6 % at tt, 2.0 V (code 011, stage 87 mW, chain 117 mW) |
 
-Attempt 3 is the first to give output at 1.5 V, but it does not reach 15 %. The chain charges about
+With the five-stage chain the closed loop at 1.5 V gives 10.3 % at ss, 9.0 % at tt and 7.4 % at ff
+(loop, .ci/run of afd7571). Attempt 3 is the first to give output at 1.5 V, but it does not reach 15 %. The chain charges about
 5.8 pF of coupled gate a side at 2.45 GHz at twice the ideal C V^2 f, and the stage hard-switches the
 drain capacitance of switches sized for ss, 85 C. The row stays open with these figures.
 
@@ -278,7 +279,9 @@ first eight loop points ran side by side, and the tt and ff points were stopped 
 45-minute limit during their closed loop (the ss points finished in time). The loop bench now has
 110 minutes, its decks 30 to 75, and the offset ramp 16 decisions instead of 24. The fifteen loop
 points cost about 600 CPU-minutes, so a full CI run takes roughly 90 to 100 minutes on 8 cores,
-more than the 60 minutes aimed at.
+more than the 60 minutes aimed at. The .ci/run of afd7571 in a clean clone took 103 minutes. The
+fifteen points run in two waves on 8 cores, about 45 minutes each with every core busy, so the run
+stays near 100 minutes until one loop point costs under about 25 CPU-minutes.
 
 **The core costs about 2 s of CPU per simulated nanosecond.** The lv chain, the selectors and the
 bias buffers doubled the device count of the first cut, and a loop point (trim table, offset ramp
