@@ -19,12 +19,12 @@ TRIP_DBM = 11.6
 WINDOW_DBM = (11.0, 13.0)
 
 # trim table
-LEAD_NS = 40
+SETTLE_NS = 40
 CODE_NS = 16
 IREF_LOW, IREF_HIGH = 8e-6, 16e-6
 
 # offset ramp, decided on the falling edges of a 125 MHz tester clock
-RAMP_LEAD_NS = 40
+RAMP_SETTLE_NS = 40
 TESTER_PERIOD_NS = 8
 RAMP_DECISIONS = 24
 # The peak detector creeps up for about 100 ns after a code change, while the table reads it
@@ -130,11 +130,11 @@ def _trim_deck(corner, includes, **fields):
 def trim_table(corner, includes):
     """Open-loop table at 2.0 V and 27 C; returns (power dBm per code, detector per code, REF at the two IREF levels)."""
     code = CODE_NS * 1e-9
-    lead = LEAD_NS * 1e-9
-    stop = lead + 8 * code
-    half = lead + 4 * code
-    codes = TABLE_CODES.format(code=f"{CODE_NS}n", first_edge=f"{lead + code}", second_edge=f"{lead + 2 * code}",
-                               third_edge=f"{lead + 4 * code}")
+    settle = SETTLE_NS * 1e-9
+    stop = settle + 8 * code
+    half = settle + 4 * code
+    codes = TABLE_CODES.format(code=f"{CODE_NS}n", first_edge=f"{settle + code}", second_edge=f"{settle + 2 * code}",
+                               third_edge=f"{settle + 4 * code}")
     deck = _trim_deck(corner, includes, purpose="eight codes in open loop", clock=LOOP_CLOCK, codes=codes,
                       iref=f"pwl(0 {IREF_LOW} {half - 1e-9} {IREF_LOW} {half} {IREF_HIGH})",
                       saves="v(sec_p) v(sec_n) v(det) v(ref)", stop=f"{stop}")
@@ -144,7 +144,7 @@ def trim_table(corner, includes):
     t, v_load = waves["time"], waves["v(sec_p)"] - waves["v(sec_n)"]
     powers, detectors = [], []
     for index in range(8):
-        end = lead + (index + 1) * code
+        end = settle + (index + 1) * code
         powers.append(measure.power(t, v_load, R_LOAD, end - _whole_periods(5e-9), end))
         detectors.append(measure.mean(t, waves["v(det)"], end - 2e-9, end))
     references = [measure.mean(t, waves["v(ref)"], end - 2e-9, end) for end in (half, stop)]
@@ -161,10 +161,15 @@ def held_code(code):
     return HELD_CODE.format(**{f"bit{bit}": "{vrail}" if code >> bit & 1 else 0 for bit in range(3)})
 
 
-def tester_decisions(lead, stop):
-    """Falling tester-clock edges after the lead whose decision can be read before the stop."""
+def ramp_stop(settle, decisions):
+    """End of a tester ramp that leaves room for the given number of decisions after settling."""
+    return settle + (decisions + 1) * TESTER_PERIOD_NS * 1e-9
+
+
+def tester_decisions(settle, stop):
+    """Falling tester-clock edges after the settling time whose decision can be read before the stop."""
     period = TESTER_PERIOD_NS * 1e-9
-    decide = period * np.arange(np.ceil(lead / period) + 1, np.floor(stop / period) + 1) + 50e-12
+    decide = period * np.arange(np.ceil(settle / period) + 1, np.floor(stop / period) + 1) + 50e-12
     return decide[decide + CMP_READ_NS * 1e-9 < stop]
 
 
@@ -175,18 +180,18 @@ def reads_below(waves, decide, vdig):
 
 def comparator_offset(corner, includes, code, detector, references):
     """REF minus DET at which the comparator flips, from an IREF ramp at the given code."""
-    lead = RAMP_LEAD_NS * 1e-9
-    stop = lead + (RAMP_DECISIONS + 1) * TESTER_PERIOD_NS * 1e-9
+    settle = RAMP_SETTLE_NS * 1e-9
+    stop = ramp_stop(settle, RAMP_DECISIONS)
     irefs = [measure.line_through(IREF_LOW, references[0], IREF_HIGH, references[1], detector + offset)
              for offset in RAMP_RANGE_V]
     deck = _trim_deck(corner, includes, purpose=f"comparator offset at code {code:03b}", clock=tester_clock(),
-                      codes=held_code(code), iref=f"pwl(0 {irefs[0]} {lead} {irefs[0]} {stop} {irefs[1]})",
+                      codes=held_code(code), iref=f"pwl(0 {irefs[0]} {settle} {irefs[0]} {stop} {irefs[1]})",
                       saves="v(det) v(ref) v(cmp)", stop=f"{stop}")
     raw = corner.folder / "offset.raw"
     bench.run(deck, corner.folder, "offset", minutes=30, raw=raw)
     waves = rawfile.read(raw)
     t = waves["time"]
-    decide = tester_decisions(lead, stop)
+    decide = tester_decisions(settle, stop)
     # DET carries the crest ripple and the latch's kickback, so each level is REF minus DET over
     # the two carrier periods before the decision, read through a straight line fitted to the ramp.
     window = 2 / F0

@@ -19,22 +19,22 @@ POWER_WINDOW_NS = 4
 
 def check(corner, includes, code, expected_dbm, iref):
     """Power in dBm at which the comparator flips while VSTORE_PA ramps at the held code."""
-    lead = loop.RAMP_LEAD_NS * 1e-9
-    stop = lead + (DECISIONS + 1) * loop.TESTER_PERIOD_NS * 1e-9
+    settle = loop.RAMP_SETTLE_NS * 1e-9
+    stop = loop.ramp_stop(settle, DECISIONS)
     # Class-D power goes with the supply squared, so this ramp centres the trip.
     centre = 2.0 * 10 ** ((loop.TRIP_DBM - expected_dbm) / 20)
     low, high = centre * (1 - SPAN / 2), centre * (1 + SPAN / 2)
     deck = loop._trim_deck(corner, includes, purpose=f"trip check at code {code:03b}", clock=loop.tester_clock(),
                            codes=loop.held_code(code), iref=f"{iref}", saves="v(sec_p) v(sec_n) v(cmp)",
                            stop=f"{stop}")
-    deck = deck.replace("vspa vspa_s 0 {vsup}", f"vspa vspa_s 0 pwl(0 {low} {lead} {low} {stop} {high})")
+    deck = deck.replace("vspa vspa_s 0 {vsup}", f"vspa vspa_s 0 pwl(0 {low} {settle} {low} {stop} {high})")
     if f"pwl(0 {low}" not in deck:
         raise bench.BenchError("the stage's store source was not found in the trim deck")
     raw = corner.folder / "trimcheck.raw"
     bench.run(deck, corner.folder, "trimcheck", minutes=20, raw=raw)
     waves = rawfile.read(raw)
     t, v_load = waves["time"], waves["v(sec_p)"] - waves["v(sec_n)"]
-    decide = loop.tester_decisions(lead, stop)
+    decide = loop.tester_decisions(settle, stop)
     window = loop._whole_periods(POWER_WINDOW_NS * 1e-9)
     levels = measure.dbm([measure.power(t, v_load, loop.R_LOAD, when - window, when) for when in decide])
     # The supply ripple puts a few hundredths of a dB on each window, so the ramp is read through

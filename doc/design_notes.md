@@ -173,7 +173,7 @@ one is the middle of an off stack or the gate of an off device, and leakage sets
 
 **The trim table read units that had not settled.** With the old selectors the table's code 011 read
 41 mV low at tt, and at ss code 100 read below code 011. The code slots are now 16 ns after a 40 ns
-lead.
+settling time.
 
 ## Network
 
