@@ -25,8 +25,10 @@ vdig vdig_s 0 {vdig}
 ldig vdig_s vdig_w 1n
 rdig vdig_w vdig 0.2
 
-vrfp rfp_s 0 pulse(0 {vdig} 0 40p 40p {0.5/f0-40p} {1/f0})
-vrfn rfn_s 0 pulse({vdig} 0 0 40p 40p {0.5/f0-40p} {1/f0})
+* carrier from the LO buffer on the 1.2 V rail, 32 ps from 10 to 90 %, a smooth square wave as in
+* the loop bench (no breakpoints)
+brfp rfp_s 0 v={vdig/2*(1-tanh(4.5*cos(2*pi*f0*time)))}
+brfn rfn_s 0 v={vdig/2*(1+tanh(4.5*cos(2*pi*f0*time)))}
 rrfp rfp_s rfin_p 50
 rrfn rfn_s rfin_n 50
 vclk clk_s 0 pulse(0 {vdig} 15.625n 1n 1n 14.625n 31.25n)

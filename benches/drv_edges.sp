@@ -13,10 +13,12 @@ VSTORE store 0 {vdd}
 VBN bn 0 0.9
 VBP bp 0 {vdd-0.9}
 
-* carrier from the LO buffer, 50 ohm, 40 ps edges
-VCP cp 0 pulse(0 {vdig} 0 40p 40p {tper/2-40p} {tper})
+* carrier from the LO buffer, 50 ohm, 32 ps from 10 to 90 % (a smooth square wave, as in the loop bench)
+* VCP reads the input current for the input charge
+BCP cps 0 v={vdig/2*(1-tanh(4.5*cos(2*pi*time/tper)))}
+VCP cps cp 0
 RCP cp rfin_p 50
-VCN cn 0 pulse({vdig} 0 0 40p 40p {tper/2-40p} {tper})
+BCN cn 0 v={vdig/2*(1+tanh(4.5*cos(2*pi*time/tper)))}
 RCN cn rfin_n 50
 
 * every segment on

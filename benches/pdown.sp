@@ -25,9 +25,10 @@ rdig vdig_w vdig 0.2
 lddrv vrail vddrv_w 1n
 rddrv vddrv_w vdig_drv 0.2
 
-* the LO buffer and the loop clock keep running while the macro is down
-vrfp rfp_s 0 pulse(0 {vdig} 0 40p 40p {0.5/f0-40p} {1/f0})
-vrfn rfn_s 0 pulse({vdig} 0 0 40p 40p {0.5/f0-40p} {1/f0})
+* the LO buffer (32 ps from 10 to 90 %, a smooth square wave) and the loop clock keep running
+* while the macro is down
+brfp rfp_s 0 v={vdig/2*(1-tanh(4.5*cos(2*pi*f0*time)))}
+brfn rfn_s 0 v={vdig/2*(1+tanh(4.5*cos(2*pi*f0*time)))}
 rrfp rfp_s rfin_p 50
 rrfn rfn_s rfin_n 50
 vclk clk_s 0 pulse(0 {vdig} 15.625n 1n 1n 14.625n 31.25n)

@@ -25,8 +25,10 @@ vdig vdig_s 0 {vdig}
 ldig vdig_s vdig_w 1n
 rdig vdig_w vdig 0.2
 
-vrfp rfp_s 0 pulse(0 {vdig} 0 40p 40p {tper/2-40p} {tper})
-vrfn rfn_s 0 pulse({vdig} 0 0 40p 40p {tper/2-40p} {tper})
+* carrier from the LO buffer on the 1.2 V rail, 32 ps from 10 to 90 %, a smooth square wave as in
+* the loop bench (no breakpoints)
+brfp rfp_s 0 v={vdig/2*(1-tanh(4.5*cos(2*pi*time/tper)))}
+brfn rfn_s 0 v={vdig/2*(1+tanh(4.5*cos(2*pi*time/tper)))}
 rrfp rfp_s rfin_p 50
 rrfn rfn_s rfin_n 50
 

@@ -27,9 +27,14 @@ vddrv vddrv_s 0 {vrail}
 lddrv vddrv_s vddrv_w 1n
 rddrv vddrv_w vdig_drv 0.2
 
-* carrier from the LO buffer on the 1.2 V rail
-vrfp rfp_s 0 pulse(0 {vrail} 0 40p 40p {0.5/f0-40p} {1/f0})
-vrfn rfn_s 0 pulse({vrail} 0 0 40p 40p {0.5/f0-40p} {1/f0})
+* carrier from the LO buffer on the 1.2 V rail, 32 ps from 10 to 90 %
+* A smooth square wave rather than a pulse source: a pulse puts four breakpoints in every
+* carrier period, and after each one ngspice restarts at first order with a tenth of the gap,
+* which cost a fifth of the run time for the same power within 0.02 dB. P starts low and N high,
+* so the operating point finds the inputs at the rails (from mid-rail, drv_edges stopped at ff
+* on a too-small step).
+brfp rfp_s 0 v={vrail/2*(1-tanh(4.5*cos(2*pi*f0*time)))}
+brfn rfn_s 0 v={vrail/2*(1+tanh(4.5*cos(2*pi*f0*time)))}
 rrfp rfp_s rfin_p 50
 rrfn rfn_s rfin_n 50
 """
