@@ -1,7 +1,7 @@
 #!/bin/sh
 # Each block's shortest bench at the crossed corners, and the whole core in open loop and the
-# whole macro in closed loop at the hottest slow point with both capacitor extremes. Results go to build/crossed/; a failed run
-# is printed and counted, and the script exits non-zero if any failed.
+# whole macro in closed loop at the hottest slow point with both capacitor extremes. Results go to
+# build/crossed/; a failed run is printed and counted, and the script exits non-zero if any failed.
 cd "$(dirname "$0")/.." || exit 1
 config=benches/offline.toml
 crossings=ss_hot,ff_hot_low,ff_cold,tt_slow_passives,tt_fast_passives

@@ -64,7 +64,8 @@ rclk clk_s clk32 100
 * resolves the RF edges no better. trtol 12 read the same power within 0.002 dB as trtol 7.
 * The largest step then sets the run time and the power read: code 011 of the trim table at tt
 * read 12.100, 12.109, 12.127, 12.142, 12.169 and 12.200 dBm with 5, 7, 10, 12, 15 and 20 ps.
-* 12 ps takes 22 % less time than 10 ps and reads 0.04 dB above 5 ps; 15 ps saves no more time.
+* 12 ps took 22 % less time than 10 ps, but the closed loop at ff, 1.5 V stopped on a too-small
+* step at PD release with it, so the step stays at 10 ps (0.03 dB above 5 ps).
 * With PD asserted at ss, 2.5 V the operating point did not converge; 10 Gohm from every node
 * to ground lets it, at a cost of well under 1 uA.
 .options xtrtol=12 rshunt=1e10
@@ -93,7 +94,7 @@ xcw2 code2 0 cparasitic c=30f
 xload pri_p pri_n sec_p sec_n gigtune_xfmr
 
 .save {saves}
-.tran 12p {stop}
+.tran 10p {stop}
 .end
 """
 
@@ -113,7 +114,7 @@ xdut rfin_p rfin_n clk32 pd iref vdig vdig_drv vstore_pa vstore_aux 0 pri_p pri_
 xload pri_p pri_n sec_p sec_n gigtune_xfmr
 
 .save v(sec_p) v(sec_n) {currents} v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.cmp)
-.tran 12p {stop}
+.tran 10p {stop}
 .end
 """
 

@@ -160,6 +160,32 @@ flipped on its last decision at ss and ff and not at all at tt (a .ci/run stoppe
 ramp now runs 24 decisions from the table value to 72 mV above it, and at tt, ss, ff and two
 mismatch samples it flips on decision 10 to 13, with at least 27 mV to spare either way.
 
+**A part that holds its code trips 0.6 dB low.** `make trimcheck` holds the code just above the
+trip with the part's trimmed IREF and ramps VSTORE_PA, so that the power rises through the trip as it
+falls through it while the store sags. Mismatch sample 3 flipped at 11.04 dBm, 0.56 dB below 11.6
+(trimcheck, tt, a run of 5ee4032 before the carrier's phase was moved; the two other samples stopped
+on an offset ramp that flipped twice, which the phase move cured). The table and the loop read DET
+16 ns after each code step, when it is still about 20 mV short of its settled value, while a held
+code's DET has settled. The trim's REF comes from the 16 ns readings, so a part that holds a code while
+its store sags steps up only when the settled DET falls to REF, about 0.6 dB (tt) to 0.8 dB (ss) below
+the trip. The closed-loop rows do not show it, because they end right after their last step. A deck
+that held code 010 for 300 ns and then stepped to 011 (core, comparator and logic, 2.0 V, 27 C) read:
+
+| corner | DET before | 16 ns after | 31 ns after | settled | power at 16 ns, settled |
+| --- | --- | --- | --- | --- | --- |
+| tt | 497.2 mV | 511.7 mV | 527.3 mV | 532.2 mV | 12.09, 12.15 dBm |
+| ss | 438.0 mV | 443.3 mV | 458.8 mV | 464.3 mV | 11.35, 11.52 dBm |
+
+Two causes add up. The detector alone (with the bias cell, an ideal sine stepped by 1 dB, tt) is 9.3 mV
+short 16 ns after the step with its 2 uA bleed, since the hold node settles with C_H n V_T / I, about
+10 ns; 4 uA leaves 4.7 mV and 8 uA 1.7 mV. The rest is the stage: at ss its power itself settles about
+30 ns after the step, as the new unit's gates settle through their R_b (unit_gate_bias). A faster
+detector alone therefore cannot bring the trip within 0.15 dB at ss; the loop has to decide later after
+a step than the 16 ns that the plan's one step per tick allows (for example one step every second tick,
+decided 47 ns after the step, which puts the worst settling at 28 ticks, about 890 ns, against the 1000
+ns row), with the trim table's slots to match. Neither is built yet, and the trip error stays on the
+pending list.
+
 **The loop bench's operating point failed at ss, 2.5 V.** The loop deck starts with PD asserted, and
 there the new selectors left INN floating: BN sits at ground in power-down, so the PMOS that pulls
 INN up to BN has no gate drive. An NMOS from BN, driven by ENSB, now sits beside it. The operating
@@ -277,11 +303,43 @@ latch pair is now 8u/0.4u and the loads 20 kohm, for 2.3 mV from five mismatch s
 **The loop bench ran past its time limit with every core busy.** In a clean-clone run of .ci/run the
 first eight loop points ran side by side, and the tt and ff points were stopped by signoff's
 45-minute limit during their closed loop (the ss points finished in time). The loop bench now has
-110 minutes, its decks 30 to 75, and the offset ramp 16 decisions instead of 24. The fifteen loop
+110 minutes, its decks 30 to 75, and the offset ramp 16 decisions instead of 24 (24 again since
+the ramp was widened, under "The offset ramp never flipped"). The fifteen loop
 points cost about 600 CPU-minutes, so a full CI run takes roughly 90 to 100 minutes on 8 cores,
 more than the 60 minutes aimed at. The .ci/run of afd7571 in a clean clone took 103 minutes. The
 fifteen points run in two waves on 8 cores, about 45 minutes each with every core busy, so the run
 stays near 100 minutes until one loop point costs under about 25 CPU-minutes.
+
+**The loop points still ran in two waves of about 50 minutes.** A profile of the trim deck (perf, tt)
+put 83 % of ngspice's time in loading the devices, 70 % in the PSP model of the 373 MOS, at about four
+Newton iterations a time point, so the cost goes with the number of time points. Two things set it:
+the carrier's pulse sources put four breakpoints in every period, after each of which ngspice restarts
+at first order with a tenth of the gap to the next, and the 10 ps step. The carrier is now a smooth
+square wave, V_RAIL/2 (1 -+ tanh(4.5 cos 2 pi f t)), 32 ps from 10 to 90 % like the pulse. On the trim
+table at tt (168 ns; the run times come from two batches run side by side, so they compare only
+roughly):
+
+| carrier, step | run time | code 011 | code 111 |
+| --- | --- | --- | --- |
+| pulse, 10 ps | 501 s | 12.118 dBm | 15.179 dBm |
+| smooth, 5 ps | 619 s | 12.100 dBm | 15.165 dBm |
+| smooth, 10 ps | 403 s | 12.127 dBm | 15.184 dBm |
+| smooth, 12 ps | 314 s | 12.142 dBm | 15.196 dBm |
+| smooth, 15 ps | 308 s | 12.169 dBm | 15.217 dBm |
+| smooth, 20 ps | 316 s | 12.200 dBm | 15.247 dBm |
+
+The power read grows about linearly with the step; at 10 ps it sits 0.03 dB above a 5 ps run. Beyond
+12 ps the truncation-error control sets the step and the run time stops falling. The loop decks ran
+at 12 ps in a clean-clone .ci/run of 5ee4032, and there the closed loop at ff, 1.5 V stopped on a
+too-small step 1 ns after PD release (node vspa_w). The first 30 ns of that run's loop decks at ff
+(1.5, 2.0 and 2.5 V) and ss (1.5 V, and 2.0 V for some) then ran again with 10, 11 and 12 ps, with trtol 7
+at 12 ps and with the pulse carrier at 12 ps: only the smooth carrier at 12 ps failed, and only at ff,
+1.5 V, so the failure belongs to the step, not to the circuit. The loop decks keep 10 ps, and that
+CI run was stopped. reltol 2e-3, looser abstol and vntol, KLU, gear integration and a
+looser trtol each changed the run time of a 15 ns start by less than 10 %, or made it longer. The
+carrier first started at mid-rail (a sine phase), and drv_edges at ff stopped on a too-small step
+there and the offset ramps at ss read "below" on their first decisions; it now starts with P low and N
+high, as the pulse did.
 
 **The core costs about 2 s of CPU per simulated nanosecond.** The lv chain, the selectors and the
 bias buffers doubled the device count of the first cut, and a loop point (trim table, offset ramp
@@ -305,5 +363,6 @@ for ever. The command benches now link the compiled image into the run folder un
 name and give it relatively, and a mismatched port count fails the bench.
 
 **Output power 2.3 dB low in the trim run.** The store pins were fed through 0.1 ohm with no
-decoupling, and the driver's peak current pulled the rail down. The benches now feed the store pins
-from ideal sources. The macro has no decoupling capacitor of its own yet.
+decoupling, and the driver's peak current pulled the rail down. The benches then fed the store pins
+from ideal sources. They now feed every supply pin through 1 nH and 0.2 ohm, and the core holds 100 pF
+on VSTORE_PA and 150 pF on VDIG_DRV (gigtune_core) and the chain 100 pF on VDIG (gigtune_drv).
