@@ -80,16 +80,20 @@ at a corner.
      - 15 closed-loop points of about 15 CPU-minutes each, in two waves on 8 cores, used the whole CI
        budget before anything else ran.
      - medium
-     - The trim sweep runs eight codes of 12 ns, the closed loop lasts 730 ns, and the benches use a
-       10 ps step with the default integration, so a loop point takes about 17 CPU-minutes.
+     - Each point runs a trim table (eight codes of 16 ns), an offset ramp of 24 tester decisions
+       and 780 ns of closed loop, at a 10 ps step with the default integration and a carrier with no
+       breakpoints. A point costs about 40 minutes with every core busy, so the fifteen take two
+       waves and a clean-clone ``.ci/run`` took 89 minutes. Open: under 60 minutes needs a point
+       under about 25 CPU-minutes.
      - ``.ci/run`` prints the time of each configuration
    * - S1
      - A slow part at 85 C and 1.5 V has 13 to 14 ohm of switch resistance, so code 111 gives about
        10 dBm and the loop has no code left. The locked corners pair slow only with -20 C.
      - high
-     - With the lv drive, code 111 gives 11.87 dBm at ss, 85 C, 1.5 V with cap wcs and 10.60 dBm
-       with cap bcs. Open, and the closed loop has not been run there.
-     - openloop bench by hand at ss, 85 C, 1.5 V
+     - With the lv drive and the five-stage chain, code 111 gives 12.39 dBm at ss, 85 C, 1.5 V with
+       cap wcs and 11.15 dBm with cap bcs, and the closed loop locks there at 11.86 and 11.15 dBm.
+     - ``make crossed``: openloop and the loop bench at ss, 85 C, 1.5 V, both capacitor extremes
+       (row ``slow_hot_power``)
    * - S2
      - Comparator noise of a tenth of the detector step gives a false "below" about once in 75,000
        decisions at 2.5 V. The loop then steps up and never steps back.
@@ -105,7 +109,10 @@ at a corner.
      - high
      - The trim reads the reference through the comparator: the first code above the trip is held
        while IREF ramps under a tester clock, and the flip gives the offset that the reference
-       then carries.
+       then carries. ``make trimcheck`` then found that a part holding its code trips 0.58 to 0.76
+       dB low, because DET is still about 20 mV short of its settled value 16 ns after a code step,
+       where the table and the loop read it. Open (design notes, "A part that holds its code trips
+       0.6 to 0.8 dB low").
      - loop bench (``cmp_offset_mv``) and its mismatch rows, ``make trimcheck`` (three trimmed
        mismatch samples, outside CI)
    * - S4
@@ -155,11 +162,11 @@ biased from the store. The change was reviewed in the same way before it was bui
        drive and stage together left efficiency at about 16 % with no margin.
      - medium
      - Biases sit about 0.2 to 0.37 V above the replica threshold at every corner and the off level
-       stays more than 0.1 V below threshold. Code 111 gives 11.87 dBm at ss, 85 C, 1.5 V with
-       cap wcs but 10.60 dBm with cap bcs, which stays open (``slow_hot``). Efficiency is not met
-       (efficiency attempt 3 in the design notes).
-     - ``benches/openloop.sp`` at ss, 85 C, 1.5 V (``make crossed``), loop bench ``eff_pct`` at
-       1.5 V at every corner
+       stays more than 0.1 V below threshold. At ss, 85 C, 1.5 V code 111 gives 12.39 dBm with
+       cap wcs and 11.15 dBm with cap bcs in open loop, and the closed loop locks at 11.86 and
+       11.15 dBm. Efficiency is not met (efficiency attempt 3 in the design notes).
+     - ``benches/openloop.sp`` and the loop bench at ss, 85 C, 1.5 V (``make crossed``, row
+       ``slow_hot_power``), loop bench ``eff_pct`` at 1.5 V at every corner
    * - G4
      - A newly enabled unit restores its gate bias through R_b behind the level shifter, so at the
        decision 15.6 ns after the code change its gates were short of their bias and the detector

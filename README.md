@@ -29,26 +29,26 @@ efficiency figure, because the patch makes the 1.2 V rail from the store.
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE with kit junction areas and
-estimated wire loads, no layout yet). They are the figures of one `.ci/run` of commit afd7571 in a
-clean clone on 8 cores, which took 103 minutes. Each is the worst over the corners, supplies and
+estimated wire loads, no layout yet). They are the figures of one `.ci/run` of commit dbc5c31 in a
+clean clone on 8 cores, which took 89 minutes. Each is the worst over the corners, supplies and
 mismatch samples that its row names, so a result gives the least and the greatest value with the
 point of each. Closed-loop points trim the part at 2.0 V and 27 C, then run the whole macro from
 power-down release. Stretch rows are printed and gate nothing.
 
 | row | limit | result | bench and points |
 | --- | --- | --- | --- |
-| function_typical | 11 to 13 dBm | 12.13 dBm (tt vdd=2.0) | loop, 1 point |
+| function_typical | 11 to 13 dBm | 12.14 dBm (tt vdd=2.0) | loop, 1 point |
 | function_corners | at least 1 | 1 (tt vdd=1.5) | loop, 9 points |
 | closed_loop_power | 11 to 13 dBm | 11.78 to 12.59 dBm (ss vdd=2.0; ss vdd=2.5) | loop, 9 points |
-| closed_loop_power_mismatch | 11 to 13 dBm | 11.86 to 12.44 dBm (tt vdd=1.5 sample 1; tt vdd=2.5 sample 2) | loop, 6 points |
-| pretrim_power (stretch) | 11 to 13 dBm | 10.63 to 14.19 dBm (ff vdd=2.0; ss vdd=2.0) | loop, 3 points |
-| open_loop_range | at least 6 dB | 6.398 dB (tt vdd=2.0) | openloop, 1 point |
-| efficiency_low_store | at least 15 % | 7.414 to 10.32 % (ff vdd=1.5; ss vdd=1.5), not met | loop, 3 points |
+| closed_loop_power_mismatch | 11 to 13 dBm | 11.86 to 12.45 dBm (tt vdd=1.5 sample 1; tt vdd=2.5 sample 2) | loop, 6 points |
+| pretrim_power (stretch) | 11 to 13 dBm | 10.64 to 14.19 dBm (ff vdd=2.0; ss vdd=2.0), not met | loop, 3 points |
+| open_loop_range | at least 6 dB | 6.423 dB (tt vdd=2.0) | openloop, 1 point |
+| efficiency_low_store | at least 15 % | 7.42 to 10.33 % (ff vdd=1.5; ss vdd=1.5), not met | loop, 3 points |
 | settle_time | at most 1000 ns | 470.2 to 592.7 ns (tt vdd=2.5; ff vdd=1.5) | loop, 6 points |
-| powerdown_current | at most 1 uA | 0.0924 uA (ff) | pdown, 1 point |
-| aux_current | at most 500 uA | 286.8 uA (tt) | current, 1 point |
-| device_stress | at most 3.6 V | 3.305 V (ff) | stress, 1 point |
-| efficiency_typical (stretch) | at least 25 % | 7.486 % (tt vdd=2.0) | loop, 1 point |
+| powerdown_current | at most 1 uA | 0.09229 uA (ff) | pdown, 1 point |
+| aux_current | at most 500 uA | 287.2 uA (tt) | current, 1 point |
+| device_stress | at most 3.6 V | 3.436 V (ff) | stress, 1 point |
+| efficiency_typical (stretch) | at least 25 % | 7.492 % (tt vdd=2.0), not met | loop, 1 point |
 | closed_loop_power_tight (stretch) | 11.5 to 12.5 dBm | 12.07 to 12.36 dBm (tt vdd=1.5; tt vdd=2.5) | loop, 3 points |
 | bias_startup | at most 300 ns | 110.6 to 218.8 ns (ff vdd=2.5; ss vdd=1.5) | startup, 6 points |
 | model_agreement | at most 0.5 dB | no bench yet | model |
@@ -59,20 +59,20 @@ power-down release. Stretch rows are printed and gate nothing.
 | flow_slack_fast | at least 0 ns | no bench yet | flow |
 | noise_budget | at most 280 uV | 224.3 to 242.9 uV (ss; ff) | det_noise, 3 points |
 | noise_trip_share | at most 0.1 dB | 0.04518 to 0.04777 dB (ff; ss) | det_noise, 3 points |
-| unit_gate_bias | at most 1 % | 4.675 % (ss), not met | unit_step, 1 point |
+| unit_gate_bias | at most 1 % | 4.696 % (ss), not met | unit_step, 1 point |
 | gate_bias_step_n | at most 20 mV | 0.4466 to 8.621 mV (ff; ss) | bias_step, 3 points |
 | gate_bias_step_p | at most 20 mV | 1.066 to 17.21 mV (ff; ss) | bias_step, 3 points |
 | gate_bias_stability | at least 45 deg | 52.43 to 63.63 deg (ss vdd=2.5; ff vdd=1.5) | bias_loop, 6 points |
 | harmonic_rule | at least 2 | 2.13 to 2.963 (ff; ss) | network, 3 points |
 | trip_harmonic | -0.15 to 0.15 dB | -0.0961 to 0.09462 dB (ss; ff) | det_harmonic, 3 points |
 | trip_temperature | -0.15 to 0.15 dB | -0.002659 to 0.02166 dB (tt temp=27; tt temp=-20) | det_temp, 3 points |
-| driver_edges | at most 40 ps | 19.98 to 34.26 ps (ff; ss) | drv_edges, 3 points |
-| driver_edges_p | at most 40 ps | 27.44 to 49.3 ps (ff; ss), not met | drv_edges, 3 points |
-| driver_duty | 47 to 53 % | 49.22 to 50.63 % (tt; ff) | drv_edges, 3 points |
-| driver_duty_p | 47 to 53 % | 50.25 to 51.78 % (tt; ff) | drv_edges, 3 points |
-| driver_phase | 175 to 185 deg | 179.9 to 179.9 deg (tt; ff) | drv_edges, 3 points |
-| driver_skew | at most 5 ps | 0.4572 to 1.091 ps (ss; ff) | drv_edges, 3 points |
-| supply_ripple | at most 50 mV | 12.79 to 24.4 mV (ss; ff) | openloop, 3 points |
+| driver_edges | at most 40 ps | 20.72 to 34.59 ps (ff; ss) | drv_edges, 3 points |
+| driver_edges_p | at most 40 ps | 27.22 to 49.1 ps (ff; ss), not met | drv_edges, 3 points |
+| driver_duty | 47 to 53 % | 49.02 to 50.63 % (tt; ff) | drv_edges, 3 points |
+| driver_duty_p | 47 to 53 % | 50.11 to 51.87 % (tt; ff) | drv_edges, 3 points |
+| driver_phase | 175 to 185 deg | 179.9 to 179.9 deg (tt; ss) | drv_edges, 3 points |
+| driver_skew | at most 5 ps | 0.57 to 1.186 ps (ss; ff) | drv_edges, 3 points |
+| supply_ripple | at most 50 mV | 12.64 to 24.2 mV (ss; ff) | openloop, 3 points |
 | level_shifter_rise | at most 3 ns | 0.4934 to 1.12 ns (ff; ss) | ls_flip, 3 points |
 | level_shifter_fall | at most 3 ns | 0.7696 to 1.734 ns (ff; ss) | ls_flip, 3 points |
 | comparator_noise | at most 280 uV | 135.5 to 193.7 uV (ss; ff) | cmp_noise, 3 points |
@@ -85,7 +85,12 @@ logic's bench around it and the flow rows have no bench yet, so they have no fig
 
 The trim reads the reference through the comparator. After the table of detector voltage against
 code, the first code above the trip is held while IREF ramps under a 125 MHz tester clock, and the
-comparator's flip gives its offset, which the reference then carries.
+comparator's flip gives its offset, which the reference then carries. A trimmed part that holds its
+code while the store sags trips lower than the closed loop does: `make trimcheck` (outside CI) found
+three mismatch samples flipping 0.58 to 0.76 dB below the 11.6 dBm trip, where 0.15 dB is allowed, one
+of them at 10.84 dBm, below the 11 dBm floor. The table and
+the loop read the detector 16 ns after each code step, when it is still about 20 mV short of its
+settled value. This is open; `signoff/pending` and the design notes carry it.
 
 ## Commands
 
@@ -109,7 +114,9 @@ Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 PDK under `PDK
 everything that failed is on the pending list.
 
 `.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`, printing
-the time that each took.
+the time that each took. A run takes about 90 minutes on 8 cores, more than the 60 minutes aimed at:
+the fifteen closed-loop points run in two waves of about 40 minutes, each point a trim table, an
+offset ramp and 780 ns of closed loop on 373 transistors (`doc/design_notes.md`, "Simulation").
 
 ## Layout of the tree
 

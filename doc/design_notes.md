@@ -160,16 +160,18 @@ flipped on its last decision at ss and ff and not at all at tt (a .ci/run stoppe
 ramp now runs 24 decisions from the table value to 72 mV above it, and at tt, ss, ff and two
 mismatch samples it flips on decision 10 to 13, with at least 27 mV to spare either way.
 
-**A part that holds its code trips 0.6 dB low.** `make trimcheck` holds the code just above the
+**A part that holds its code trips 0.6 to 0.8 dB low.** `make trimcheck` holds the code just above the
 trip with the part's trimmed IREF and ramps VSTORE_PA, so that the power rises through the trip as it
-falls through it while the store sags. Mismatch sample 3 flipped at 11.04 dBm, 0.56 dB below 11.6
-(trimcheck, tt, a run of 5ee4032 before the carrier's phase was moved; the two other samples stopped
-on an offset ramp that flipped twice, which the phase move cured). The table and the loop read DET
+falls through it while the store sags. The three mismatch samples flipped at 10.84, 11.02 and 10.99
+dBm, 0.76, 0.58 and 0.61 dB below 11.6, where 0.15 dB is allowed, and sample 1 even below the 11 dBm
+floor (make trimcheck on dbc5c31; an earlier run, whose carrier started at mid-rail, gave -0.56 dB for
+sample 3 and stopped on a twice-flipping offset ramp for the others). The table and the loop read DET
 16 ns after each code step, when it is still about 20 mV short of its settled value, while a held
-code's DET has settled. The trim's REF comes from the 16 ns readings, so a part that holds a code while
-its store sags steps up only when the settled DET falls to REF, about 0.6 dB (tt) to 0.8 dB (ss) below
-the trip. The closed-loop rows do not show it, because they end right after their last step. A deck
-that held code 010 for 300 ns and then stepped to 011 (core, comparator and logic, 2.0 V, 27 C) read:
+code's DET has settled. The trim's REF comes from the 16 ns readings, so a part that holds a code
+while its store sags steps up only when the settled DET falls to REF, about 0.6 dB (tt) to 0.8 dB (ss)
+below the trip. The closed-loop rows do not show it, because they end right after their last step. A
+deck run by hand that held code 010 for 300 ns and then stepped to 011 (core, comparator and logic,
+2.0 V, 27 C) read:
 
 | corner | DET before | 16 ns after | 31 ns after | settled | power at 16 ns, settled |
 | --- | --- | --- | --- | --- | --- |
@@ -235,26 +237,31 @@ so it is expected to stay out of reach. The records so far, from the openloop be
 | 3 | lv chain on the 1.2 V rail, AC-coupled gates, rail counted at the store voltage | closed loop at 1.5 V: 10.9 % at ss (code 110, 12.06 dBm); code 111 in open loop at 1.5 V: 10.5 % at tt (12.5 dBm, stage 69 mW, chain 100 mW), 11.1 % at ss, -20 C, 9.6 % at ss, 85 C; closed loop 7.6 % at tt, 2.0 V (code 011, stage 87 mW, chain 117 mW) |
 
 With the five-stage chain the closed loop at 1.5 V gives 10.3 % at ss, 9.0 % at tt and 7.4 % at ff
-(loop, .ci/run of afd7571). Attempt 3 is the first to give output at 1.5 V, but it does not reach 15 %. The chain charges about
+(loop, .ci/runs of afd7571 and dbc5c31). Attempt 3 is the first to give output at 1.5 V, but it does not reach 15 %. The chain charges about
 5.8 pF of coupled gate a side at 2.45 GHz at twice the ideal C V^2 f, and the stage hard-switches the
 drain capacitance of switches sized for ss, 85 C. The row stays open with these figures.
 
 ## Crossed corners
 
 `make crossed` ran each block's shortest bench at ss, 85 C, 1.5 V; ff, 85 C, 1.5 V; ff, -20 C, 2.5 V;
-and tt with slow and with fast passives, and the core in open loop at ss, 85 C, 1.5 V with both
-capacitor extremes. What missed:
+and tt with slow and with fast passives, the core in open loop at ss, 85 C, 1.5 V with both capacitor
+extremes, and the whole macro in closed loop there. The figures below are from its run on dbc5c31
+(smooth carrier, five-stage chain). What missed:
 
 | bench | crossing | figure | limit or budget |
 | --- | --- | --- | --- |
-| drv_edges | ss, 85 C, 1.5 V | duty 56.2 %, rise 57.9 ps | 50 +- 3 %, 40 ps |
+| drv_edges | ss, 85 C, 1.5 V | PMOS lines rise in 52.4 ps (NMOS lines 38.3 ps, duty 49.7 %) | 40 ps |
 | bias_step | ss, 85 C, 1.5 V | BP 23.6 mV off at the decision | 20 mV |
-| det_harmonic | ff, -20 C, 2.5 V | trip shift 0.16 dB | 0.15 dB |
-| openloop | ss, 85 C, 1.5 V, cap bcs | 10.60 dBm at code 111 (11.87 with cap wcs) | 11 dBm |
+| det_harmonic | ff, -20 C, 2.5 V | trip shift 0.160 dB | 0.15 dB |
 
-Everything else held: the network ratio is 2.13 or more, the level shifter flips in 2.1 ns or
-less, the bias cell settles in 212 ns or less, and the comparator decides in 2.7 ns or less. The
-misses stay on the pending list.
+Everything else held: the network ratio is 2.13 or more, the level shifter flips in 2.07 ns or less,
+the bias cell settles in 189 ns or less, the comparator decides in 2.74 ns or less, and with tt
+transistors the slow and the fast passives pass every block row (det_harmonic 0.134 dB with fast
+passives). In open loop at ss, 85 C, 1.5 V code 111 gives 12.39 dBm with cap wcs and 11.15 dBm with
+cap bcs (10.60 dBm with the four-stage chain), so both reach 11 dBm. The closed loop there, trimmed at
+2.0 V and 27 C, locks at code 110 with 11.86 dBm (cap wcs) and at code 111 with 11.15 dBm (cap bcs),
+settling in 593 and 656 ns (loop, row slow_hot_power of benches/offline.toml): it holds, with 0.15 dB
+to spare at the top code. The misses stay on the pending list.
 
 ## Detector and bias
 
@@ -329,17 +336,22 @@ roughly):
 | smooth, 20 ps | 316 s | 12.200 dBm | 15.247 dBm |
 
 The power read grows about linearly with the step; at 10 ps it sits 0.03 dB above a 5 ps run. Beyond
-12 ps the truncation-error control sets the step and the run time stops falling. The loop decks ran
-at 12 ps in a clean-clone .ci/run of 5ee4032, and there the closed loop at ff, 1.5 V stopped on a
-too-small step 1 ns after PD release (node vspa_w). The first 30 ns of that run's loop decks at ff
-(1.5, 2.0 and 2.5 V) and ss (1.5 V, and 2.0 V for some) then ran again with 10, 11 and 12 ps, with trtol 7
-at 12 ps and with the pulse carrier at 12 ps: only the smooth carrier at 12 ps failed, and only at ff,
-1.5 V, so the failure belongs to the step, not to the circuit. The loop decks keep 10 ps, and that
-CI run was stopped. reltol 2e-3, looser abstol and vntol, KLU, gear integration and a
-looser trtol each changed the run time of a 15 ns start by less than 10 %, or made it longer. The
-carrier first started at mid-rail (a sine phase), and drv_edges at ff stopped on a too-small step
-there and the offset ramps at ss read "below" on their first decisions; it now starts with P low and N
-high, as the pulse did.
+12 ps the truncation-error control sets the step and the run time stops falling. reltol 2e-3, looser
+abstol and vntol, KLU, gear integration and a looser trtol each changed the run time of a 15 ns start
+by less than 10 %, or made it longer. The carrier first started at mid-rail (a sine phase), and
+drv_edges at ff stopped on a too-small step there and the offset ramps at ss read "below" on their
+first decisions; it now starts with P low and N high, as the pulse did.
+
+The loop decks ran at 12 ps in a clean-clone .ci/run of 5ee4032, and there the closed loop at ff,
+1.5 V stopped on a too-small step 1 ns after PD release (node vspa_w). The first 30 ns of that run's
+loop decks at ff (1.5, 2.0 and 2.5 V) and ss (1.5 V, and 2.0 V for some) then ran again with 10, 11
+and 12 ps, with trtol 7 at 12 ps and with the pulse carrier at 12 ps: only the smooth carrier at 12 ps
+failed, and only at ff, 1.5 V, so the failure belongs to the step, not to the circuit. The loop decks
+keep 10 ps, and that CI run was stopped. The .ci/run of dbc5c31 in a clean clone took 89 minutes, each
+loop point about 40 minutes in two waves, with the runs outside CI at the lowest priority beside it.
+That is still more than the 60 minutes aimed at: under 60 needs each point under about 25
+CPU-minutes, that is, fewer time points or fewer simulated nanoseconds (trim table 168 ns, offset ramp
+240 ns, closed loop 800 ns).
 
 **The core costs about 2 s of CPU per simulated nanosecond.** The lv chain, the selectors and the
 bias buffers doubled the device count of the first cut, and a loop point (trim table, offset ramp
