@@ -87,10 +87,10 @@ The trim reads the reference through the comparator. After the table of detector
 code, the first code above the trip is held while IREF ramps under a 125 MHz tester clock, and the
 comparator's flip gives its offset, which the reference then carries. A trimmed part that holds its
 code while the store sags trips lower than the closed loop does: `make trimcheck` (outside CI) found
-three mismatch samples flipping 0.58 to 0.76 dB below the 11.6 dBm trip, where 0.15 dB is allowed, one
-of them at 10.84 dBm, below the 11 dBm floor. The table and
-the loop read the detector 16 ns after each code step, when it is still about 20 mV short of its
-settled value. This is open; `signoff/pending` and the design notes carry it.
+three mismatch samples flipping 0.58 to 0.76 dB below the 11.6 dBm trip, where 0.15 dB is allowed,
+one of them at 10.84 dBm, below the 11 dBm floor. The table and the loop read the detector 16 ns
+after each code step, when it is still about 20 mV short of its settled value. This is open;
+`signoff/pending` and the design notes carry it.
 
 ## Commands
 
