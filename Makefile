@@ -21,8 +21,7 @@ build/.setup: requirements.txt
 # signoff sim also prints the stretch rows, which may miss; the job passes when the typical
 # closed-loop row is met and fails when any simulation fails.
 macro: setup rtl
-	signoff sim $(CONFIG) loop --corner tt --at vdd=2.0 --samples 0 | tee build/macro.log
-	@grep -q '^row function_typical, met' build/macro.log
+	sh benches/macro.sh $(CONFIG)
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
@@ -38,9 +37,11 @@ bench: setup rtl
 crossed: setup rtl
 	sh benches/crossed.sh
 
-# Trip error of trimmed mismatch samples, with the comparator's offset, outside CI
+# Trip error of trimmed parts (three mismatch samples at tt, one part at ss and ff), with the
+# comparator's offset, outside CI
 trimcheck: setup rtl
-	signoff sim benches/offline.toml trimcheck --corner tt --out build/trimcheck
+	signoff sim -j 3 benches/offline.toml trimcheck --corner tt --out build/trimcheck
+	signoff sim -j 2 benches/offline.toml trimcheck --corner ss,ff --samples 0 --out build/trimcheck_corners
 
 clean: clean-rtl
 	rm -rf build spec

@@ -1,6 +1,7 @@
 det_temp: detector against its replica at one amplitude and one trimmed IREF
 .param vdd=2.0 vdig=1.2
-.param amp=1.2 f0=2.45e9 iref=9.58u
+* iref trims REF onto DET at amp, tt, 27 C
+.param amp=1.2 f0=2.45e9 iref=9.36u
 .options method=gear reltol=1e-4
 .include ../spice/gigtune_bias.spice
 .include ../spice/gigtune_det.spice

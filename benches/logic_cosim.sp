@@ -15,7 +15,7 @@ rclk clk_src clk 100
 vpd pd_src 0 pwl(0 {vdig} 127n {vdig} 128n 0)
 rpd pd_src pd 1k
 
-* CMP reads "below" for five decisions after the hold-off, then "above"
+* CMP reads "below" for five steps after the hold-off, then "above"
 vcmp cmp_src 0 pwl(0 {vdig} 708.1n {vdig} 709.1n 0)
 rcmp cmp_src cmp 1k
 ccmp cmp 0 10f
@@ -41,8 +41,12 @@ xcw2 en2 0 cparasitic c=20f
 .meas tran t_release when v(pd)='vdig/2' fall=1
 .meas tran t_step when v(en0)='vdig/2' rise=1
 .meas tran t_first_step_ns param='(t_step-t_release)*1e9'
-.meas tran holdoff_en_max_v max par('max(max(v(en0),v(en1)),v(en2))') from=130n to=560n
+.meas tran holdoff_en_max_v max par('max(max(v(en0),v(en1)),v(en2))') from=130n to=405n
 .meas tran holdoff_ok param='holdoff_en_max_v < 0.1*vdig ? 1 : 0'
+
+* the second step comes two ticks after the first, past the blanked tick
+.meas tran t_second when v(en1)='vdig/2' rise=1
+.meas tran step_gap_ns param='(t_second-t_step)*1e9'
 .meas tran en0_end find v(en0) at=845n
 .meas tran en1_end find v(en1) at=845n
 .meas tran en2_end find v(en2) at=845n

@@ -1,6 +1,6 @@
 unit_step: gate bias of each newly enabled unit at the decision after its code step
 .param vdd=1.5 vdig=1.08
-.param f0=2.45e9 tper='1/f0' tstep=50n tfirst=250n tdecide=15.625n
+.param f0=2.45e9 tper='1/f0' tstep=80n tfirst=250n tdecide=46.875n
 .include ../spice/gigtune_drv.spice
 .include ../spice/gigtune_pa.spice
 .include ../spice/gigtune_bank.spice
@@ -56,7 +56,9 @@ xload pri_p pri_n sec_p sec_n gigtune_xfmr
 .tran 10p {tfirst+3*tstep}
 
 * The settled bias of a unit's gates is BN (N) or BP (P) before the step, since R_b carries no
-* DC. Each gate is averaged over the carrier period around the decision, 15.6 ns after its step.
+* DC. Each gate is averaged over the carrier period around the decision, 46.9 ns after its step,
+* since the logic blanks the tick after a step. Steps are 80 ns apart so that BN and BP have
+* recovered from the last one.
 .meas tran bn0 avg v(xcore.bn) from={tfirst-5n} to={tfirst}
 .meas tran bp0 avg v(xcore.bp) from={tfirst-5n} to={tfirst}
 .meas tran bn1 avg v(xcore.bn) from={tfirst+tstep-5n} to={tfirst+tstep}

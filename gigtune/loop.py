@@ -1,53 +1,69 @@
-"""Loop bench: the production trim at 2.0 V and 27 C, then the whole macro in closed loop from power-down release.
+"""Loop bench: the production trim at 2.0 V and 27 C, then the whole macro in closed loop from power-down release."""
 
-The trim runs the core in open loop through the eight codes and reads the table of detector voltage
-against code. It then holds the first code above the trip, ramps IREF with the comparator clocked by
-the tester, and takes the comparator's offset from the flip, so that the reference it sets is the
-detector voltage at the trip power as the comparator sees it. The closed loop then runs at the
-corner's supply and temperature with that IREF, as a part on the tester would.
-"""
-
+import re
 import sys
 
 import numpy as np
 
-from gigtune import bench, measure, rawfile
+from gigtune import bench, measure, plot, rawfile
 
 F0 = 2.45e9
 R_LOAD = 100.0
-TRIP_DBM = 11.6
+# Largest time step. 12 ps runs faster than 10 ps for a few hundredths of a dB, but at some points
+# ngspice stops on a too-small step at power-down release, so a deck that stops that way runs
+# once more at 10 ps.
+STEP = "12p"
+FALLBACK_STEP = "10p"
 WINDOW_DBM = (11.0, 13.0)
 
+# An up-only loop lands between the trip and the trip plus the step it lands on, so the trip sits
+# half the largest landing step (1.31 dB, open-loop tables of the schematic) below 12 dBm.
+LARGEST_STEP_DB = 1.31
+TRIP_DBM = 12.0 - LARGEST_STEP_DB / 2
+
 # trim table
-SETTLE_NS = 40
-CODE_NS = 16
+SETTLE_NS = 32
+SLOT_NS = 20
+READ_DET_NS = 2
+READ_POWER_NS = 5
 IREF_LOW, IREF_HIGH = 8e-6, 16e-6
 
+# The bias lines recover for about 80 ns after a unit turns on, and DET rises by 2 to 9 mV over that
+# time, so the table's short slots only find the two codes around the trip. A second run holds
+# the lower one, steps to the upper one and reads both as a held code reads them.
+LOWER_HOLD_NS = 64
+UPPER_SETTLE_NS = 48
+
 # offset ramp, decided on the falling edges of a 125 MHz tester clock
-RAMP_SETTLE_NS = 40
+# The ramp is centred where the held upper code's DET should be, 5 to 16 mV above its table value,
+# since at ss DET still rises by several mV during the ramp. A part whose comparator flips outside
+# the span gets another span on that side, overlapping by half.
 TESTER_PERIOD_NS = 8
-RAMP_DECISIONS = 24
-# The peak detector creeps up for about 100 ns after a code change, while the table reads it
-# 16 ns after the step, as the loop's first decision does. The held code's DET therefore sits
-# 15 to 35 mV above its table value during the ramp, and REF trails the IREF ramp by about
-# 10 mV, so the ramp is set to reach 72 mV above the table value, in 3 mV steps.
-RAMP_RANGE_V = (0.0, 72e-3)
+RAMP_DECISIONS = 16
+RAMP_SPAN_V = 24e-3
+RAMP_CENTRE_V = 10e-3
+RAMP_RETRIES = 3
 CMP_READ_NS = 3
 
 # closed loop
+# The first rising CLK32 edge after release comes 27 ns later, two edges pass the synchroniser
+# and seven more the hold-off, as rtl/gigtune_pcl.sv counts them.
 RELEASE_NS = 20
-LOOP_NS = 780
+TICK = 31.25e-9
+CLOCK_DELAY = 15.625e-9
+SYNC_TICKS = 2
+HOLD_TICKS = 7
+LOOP_MAX_NS = 1000
+QUIET_TICKS = 2
+READ_CODE_NS = 4
 TRACK_PERIODS = 12
 FINAL_NS = 20
-TICK = 31.25e-9
 LOOP_CLOCK = "pulse(0 {vrail} 15.625n 1n 1n 14.625n 31.25n)"
 
 # IREF of the nominal typical part after its own trim, from this bench at tt, 2.0 V with no
 # mismatch sample (schematic); it gives the printed spread before trim.
-IREF_TYPICAL = 10.43e-6
+IREF_TYPICAL = 10.37e-6
 
-# The trim decks place the core, comparator and logic at the top level in the same order as the
-# gigtune subcircuit, so that a mismatch sample draws the same devices in every run.
 SHARED = """.include "{header}"
 .include "{netlist}"
 {includes}
@@ -86,15 +102,11 @@ ren2 en2_s en2 1k
 
 xcore rfin_p rfin_n en0 en1 en2 pd iref vdig vdig_drv vstore_pa vstore_aux 0 pri_p pri_n det ref ibc
 + gigtune_core
-xcmp ref det clk32 ibc vdig 0 cmp gigtune_cmp
-xlogic clk32 pd cmp code0 code1 code2 vdig 0 gigtune_logic
-xcw0 code0 0 cparasitic c=30f
-xcw1 code1 0 cparasitic c=30f
-xcw2 code2 0 cparasitic c=30f
+{comparator}
 xload pri_p pri_n sec_p sec_n gigtune_xfmr
 
 .save {saves}
-.tran 10p {stop}
+.tran {step} {stop}
 .end
 """
 
@@ -108,47 +120,127 @@ ven0 en0_s 0 {bit0}
 ven1 en1_s 0 {bit1}
 ven2 en2_s 0 {bit2}"""
 
+STEPPED_CODE = """* the code below the trip, then the one above it
+ven0 en0_s 0 pwl(0 {low0} {change} {low0} {change_end} {high0})
+ven1 en1_s 0 pwl(0 {low1} {change} {low1} {change_end} {high1})
+ven2 en2_s 0 pwl(0 {low2} {change} {low2} {change_end} {high2})"""
+
 LOOP = """* gigtune closed loop from power-down release
 """ + SHARED + """
 xdut rfin_p rfin_n clk32 pd iref vdig vdig_drv vstore_pa vstore_aux 0 pri_p pri_n gigtune
 xload pri_p pri_n sec_p sec_n gigtune_xfmr
 
 .save v(sec_p) v(sec_n) {currents} v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.cmp)
-.tran 10p {stop}
+
+* The run pauses just after each rising CLK32 edge from the first decision on, and ends once the
+* code has held for two ticks with the comparator asking for no step, or at the top code.
+.control
+set filetype=binary
+stop when time > {first_check}
+tran {step} {stop}
+let held = 0
+let last = -1
+let done = 0
+let before = 0
+while done eq 0
+  let n = length(time) - 1
+  let now = time[n]
+  if now le before
+    echo "loop made no progress at $&now s"
+    quit
+  end
+  let before = now
+  let code = (v(xdut.en0)[n] gt {threshold}) + 2 * (v(xdut.en1)[n] gt {threshold}) + 4 * (v(xdut.en2)[n] gt {threshold})
+  let asks = v(xdut.cmp)[n] gt {threshold}
+  if code eq last
+    let held = held + 1
+  else
+    let held = 0
+  end
+  let last = code
+  echo "loop at $&now s, code $&code"
+  if (held ge {quiet}) & ((code eq 7) | (asks eq 0))
+    let done = 1
+  end
+  if now ge {stop_margin}
+    let done = 1
+  end
+  if done eq 0
+    let next = now + {tick}
+    delete all
+    stop when time > $&next
+    resume
+  end
+end
+echo "loop stopped at $&now s"
+write {raw} v(sec_p) v(sec_n) {currents} v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.cmp)
+quit
+.endc
 .end
 """
+
+
+def simulate(deck, folder, name, minutes, raw=None):
+    """Run a deck at STEP, or at FALLBACK_STEP where ngspice finds no step at STEP."""
+    try:
+        return bench.run(deck, folder, name, minutes=minutes, raw=raw)
+    except bench.BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{name}: too small a step at {STEP}, run again at {FALLBACK_STEP}", flush=True)
+    finer = re.sub(rf"^(\.?tran) {STEP} ", rf"\1 {FALLBACK_STEP} ", deck, flags=re.M)
+    if finer == deck:
+        raise bench.BenchError(f"{name}: no tran line at {STEP} to run again")
+    return bench.run(finer, folder, name, minutes=minutes, raw=raw)
 
 
 def _whole_periods(seconds):
     return np.floor(seconds * F0 + 1e-9) / F0
 
 
+# The trim decks place the core and the comparator at the top level in the order of the gigtune
+# subcircuit, so that a mismatch sample draws the same devices in every run. The logic comes after
+# them and plays no part in a trim, so it is left out. A table needs no comparator, and a diode
+# takes the comparator's bias current.
+COMPARATOR = "xcmp ref det clk32 ibc vdig 0 cmp gigtune_cmp"
+NO_COMPARATOR = "xibc vdig ibc vdig vdig sg13_lv_pmos w=10u l=0.5u ng=2"
+
+
 def _trim_deck(corner, includes, **fields):
-    return TRIM.format(sources=bench.SOURCES, header=corner.header, netlist=corner.netlist, includes=includes,
+    return TRIM.format(sources=bench.SOURCES, header=corner.header, netlist=corner.netlist, includes=includes, step=STEP,
                        vdd=2.0, vdig="{vdig}", temp=27, pd_start=0, pd_edge="1n", pd_after="2n", pd_end=0, **fields)
+
+
+def table_ns():
+    return SETTLE_NS + 8 * SLOT_NS
+
+
+def ramp_ns():
+    return ramp_stop((LOWER_HOLD_NS + UPPER_SETTLE_NS) * 1e-9, RAMP_DECISIONS) * 1e9
 
 
 def trim_table(corner, includes):
     """Open-loop table at 2.0 V and 27 C; returns (power dBm per code, detector per code, REF at the two IREF levels)."""
-    code = CODE_NS * 1e-9
+    slot = SLOT_NS * 1e-9
     settle = SETTLE_NS * 1e-9
-    stop = settle + 8 * code
-    half = settle + 4 * code
-    codes = TABLE_CODES.format(code=f"{CODE_NS}n", first_edge=f"{settle + code}", second_edge=f"{settle + 2 * code}",
-                               third_edge=f"{settle + 4 * code}")
+    stop = settle + 8 * slot
+    half = settle + 4 * slot
+    codes = TABLE_CODES.format(code=f"{SLOT_NS}n", first_edge=f"{settle + slot}", second_edge=f"{settle + 2 * slot}",
+                               third_edge=f"{settle + 4 * slot}")
     deck = _trim_deck(corner, includes, purpose="eight codes in open loop", clock=LOOP_CLOCK, codes=codes,
-                      iref=f"pwl(0 {IREF_LOW} {half - 1e-9} {IREF_LOW} {half} {IREF_HIGH})",
+                      comparator=NO_COMPARATOR,
+                      iref=f"pwl(0 {IREF_LOW} {half} {IREF_LOW} {half + 1e-9} {IREF_HIGH})",
                       saves="v(sec_p) v(sec_n) v(det) v(ref)", stop=f"{stop}")
     raw = corner.folder / "trim.raw"
-    bench.run(deck, corner.folder, "trim", minutes=30, raw=raw)
+    simulate(deck, corner.folder, "trim", minutes=30, raw=raw)
     waves = rawfile.read(raw)
     t, v_load = waves["time"], waves["v(sec_p)"] - waves["v(sec_n)"]
     powers, detectors = [], []
     for index in range(8):
-        end = settle + (index + 1) * code
-        powers.append(measure.power(t, v_load, R_LOAD, end - _whole_periods(5e-9), end))
-        detectors.append(measure.mean(t, waves["v(det)"], end - 2e-9, end))
-    references = [measure.mean(t, waves["v(ref)"], end - 2e-9, end) for end in (half, stop)]
+        end = settle + (index + 1) * slot
+        powers.append(measure.power(t, v_load, R_LOAD, end - _whole_periods(READ_POWER_NS * 1e-9), end))
+        detectors.append(measure.mean(t, waves["v(det)"], end - READ_DET_NS * 1e-9, end))
+    references = [measure.mean(t, waves["v(ref)"], end - READ_DET_NS * 1e-9, end) for end in (half, stop)]
     return measure.dbm(powers), np.array(detectors), references
 
 
@@ -160,6 +252,14 @@ def tester_clock():
 
 def held_code(code):
     return HELD_CODE.format(**{f"bit{bit}": "{vrail}" if code >> bit & 1 else 0 for bit in range(3)})
+
+
+def stepped_code(lower, upper, change):
+    levels = {}
+    for bit in range(3):
+        levels[f"low{bit}"] = "{vrail}" if lower >> bit & 1 else 0
+        levels[f"high{bit}"] = "{vrail}" if upper >> bit & 1 else 0
+    return STEPPED_CODE.format(change=f"{change:.6g}", change_end=f"{change + 100e-12:.6g}", **levels)
 
 
 def ramp_stop(settle, decisions):
@@ -179,57 +279,135 @@ def reads_below(waves, decide, vdig):
     return np.interp(decide + CMP_READ_NS * 1e-9, waves["time"], waves["v(cmp)"]) > vdig / 2
 
 
-def comparator_offset(corner, includes, code, detector, references):
-    """REF minus DET at which the comparator flips, from an IREF ramp at the given code."""
-    settle = RAMP_SETTLE_NS * 1e-9
-    stop = ramp_stop(settle, RAMP_DECISIONS)
-    irefs = [measure.line_through(IREF_LOW, references[0], IREF_HIGH, references[1], detector + offset)
-             for offset in RAMP_RANGE_V]
-    deck = _trim_deck(corner, includes, purpose=f"comparator offset at code {code:03b}", clock=tester_clock(),
-                      codes=held_code(code), iref=f"pwl(0 {irefs[0]} {settle} {irefs[0]} {stop} {irefs[1]})",
-                      saves="v(det) v(ref) v(cmp)", stop=f"{stop}")
-    raw = corner.folder / "offset.raw"
-    bench.run(deck, corner.folder, "offset", minutes=30, raw=raw)
-    waves = rawfile.read(raw)
-    t = waves["time"]
-    decide = tester_decisions(settle, stop)
-    # DET carries the crest ripple and the latch's kickback, so each level is REF minus DET over
-    # the two carrier periods before the decision, read through a straight line fitted to the ramp.
-    window = 2 / F0
-    difference = waves["v(ref)"] - waves["v(det)"]
-    levels = np.array([measure.mean(t, difference, when - window, when) for when in decide])
-    levels = np.polyval(np.polyfit(decide, levels, 1), decide)
-    return measure.flip_point(levels, reads_below(waves, decide, corner.vdig))
+def next_span(span, decisions):
+    """The ramp span to try after one whose decisions never changed, or None once it flipped.
+
+    A ramp that read "below" throughout started above the flip, so the next span lies lower.
+    """
+    decisions = np.asarray(decisions, dtype=bool)
+    if decisions.size == 0:
+        raise measure.MeasureError("the ramp made no decision")
+    if decisions.any() and not decisions.all():
+        return None
+    width = span[1] - span[0]
+    shift = -width / 2 if decisions.all() else width / 2
+    return (span[0] + shift, span[1] + shift)
+
+
+class Ramp:
+    """The bracket around the trip read as held codes, and an IREF ramp at the upper code.
+
+    levels holds REF minus DET at each tester decision and below the comparator's answers; lower
+    and upper are (power dBm, DET) of the two codes, each read at the end of its own hold.
+    """
+
+    def __init__(self, corner, includes, codes, detector, references, span, attempt):
+        lower, upper = codes
+        step = LOWER_HOLD_NS * 1e-9
+        settle = step + UPPER_SETTLE_NS * 1e-9
+        stop = ramp_stop(settle, RAMP_DECISIONS)
+        irefs = [measure.line_through(IREF_LOW, references[0], IREF_HIGH, references[1], detector + offset)
+                 for offset in span]
+        deck = _trim_deck(corner, includes, purpose=f"codes {lower:03b} and {upper:03b} held, comparator offset",
+                          clock=tester_clock(), codes=stepped_code(lower, upper, step), comparator=COMPARATOR,
+                          iref=f"pwl(0 {irefs[0]} {settle} {irefs[0]} {stop} {irefs[1]})",
+                          saves="v(sec_p) v(sec_n) v(det) v(ref) v(cmp)", stop=f"{stop}")
+        raw = corner.folder / f"ramp{attempt}.raw"
+        simulate(deck, corner.folder, f"ramp{attempt}", minutes=30, raw=raw)
+        waves = rawfile.read(raw)
+        t = waves["time"]
+        v_load = waves["v(sec_p)"] - waves["v(sec_n)"]
+
+        def held(end):
+            watts = measure.power(t, v_load, R_LOAD, end - _whole_periods(READ_POWER_NS * 1e-9), end)
+            return float(measure.dbm(watts)), measure.mean(t, waves["v(det)"], end - READ_DET_NS * 1e-9, end)
+
+        self.lower, self.upper = held(step), held(t[-1])
+        decide = tester_decisions(settle, stop)
+        # DET carries the crest ripple and the latch's kickback, so each level is REF minus DET over
+        # the two carrier periods before the decision, read through a straight line fitted to the ramp.
+        window = 2 / F0
+        difference = waves["v(ref)"] - waves["v(det)"]
+        levels = np.array([measure.mean(t, difference, when - window, when) for when in decide])
+        self.levels = np.polyval(np.polyfit(decide, levels, 1), decide)
+        self.below = reads_below(waves, decide, corner.vdig)
+
+
+def bracket(power_dbm, target):
+    """The two codes around the target power in a table whose power rises with the code."""
+    power_dbm = np.asarray(power_dbm, dtype=float)
+    if np.any(np.diff(power_dbm) <= 0):
+        raise measure.MeasureError("power does not rise with the code, so the table cannot be read")
+    if not power_dbm[0] <= target <= power_dbm[-1]:
+        raise measure.MeasureError(f"target {target} dBm lies outside the table {power_dbm[0]:.2f}..{power_dbm[-1]:.2f} dBm")
+    upper = min(max(int(np.searchsorted(power_dbm, target)), 1), power_dbm.size - 1)
+    return upper - 1, upper
 
 
 class Trim:
-    """A part's production trim at 2.0 V and 27 C: its table, the comparator's offset and IREF."""
+    """A part's production trim at 2.0 V and 27 C: its table, the held bracket, the comparator's offset and IREF."""
 
-    def __init__(self, corner, includes):
+    def __init__(self, corner, includes, progress=print):
+        progress(f"trim table: {table_ns():.0f} ns at 2.0 V and 27 C")
         self.power_dbm, self.detector, self.references = trim_table(corner, includes)
         for index, (level, volts) in enumerate(zip(self.power_dbm, self.detector)):
             print(f"trim code {index:03b}: {level:6.2f} dBm  det {volts:.4f} V")
         sys.stdout.flush()
-        self.det_trip = measure.trip_level(self.power_dbm, self.detector, TRIP_DBM)
-        self.above, _ = measure.settle_code(self.power_dbm, self.detector, self.det_trip)
-        self.offset = comparator_offset(corner, includes, self.above, self.detector[self.above], self.references)
+        codes = bracket(self.power_dbm, TRIP_DBM)
+        self.above = codes[1]
+
+        progress(f"held codes and offset ramp: {ramp_ns():.0f} ns at codes {codes[0]:03b} and {codes[1]:03b}")
+        centre = self.detector[self.above] + RAMP_CENTRE_V
+        span = (-RAMP_SPAN_V / 2, RAMP_SPAN_V / 2)
+        for attempt in range(RAMP_RETRIES + 1):
+            ramp = Ramp(corner, includes, codes, centre, self.references, span, attempt)
+            following = next_span(span, ramp.below)
+            if following is None:
+                break
+            print(f"offset ramp {span[0] * 1e3:+.1f} to {span[1] * 1e3:+.1f} mV about {centre:.4f} V did not flip")
+            span = following
+        else:
+            raise bench.BenchError(f"the comparator did not flip within {RAMP_RETRIES + 1} ramps")
+        for code, (level, volts) in zip(codes, (ramp.lower, ramp.upper)):
+            print(f"held code {code:03b}: {level:6.2f} dBm  det {volts:.4f} V")
+        self.held = (ramp.lower, ramp.upper)
+        self.det_trip = measure.line_level(ramp.lower, ramp.upper, TRIP_DBM)
+        self.offset = measure.flip_point(ramp.levels, ramp.below)
         self.iref = measure.line_through(IREF_LOW, self.references[0], IREF_HIGH, self.references[1],
                                          self.det_trip + self.offset)
         if not 0 < self.iref < 100e-6:
             raise bench.BenchError(f"trim gives IREF {self.iref * 1e6:.2f} uA, outside the source's range")
 
 
+def first_decision(release):
+    """Time of the rising CLK32 edge at which the loop makes its first decision after a release."""
+    first_edge = CLOCK_DELAY + TICK * np.ceil((release + 1e-9 - CLOCK_DELAY) / TICK)
+    return first_edge + (SYNC_TICKS + HOLD_TICKS) * TICK
+
+
+def loop_deck(corner, includes, iref, raw):
+    release = RELEASE_NS * 1e-9
+    stop = release + LOOP_MAX_NS * 1e-9
+    currents = " ".join(f"i({source})" for source in bench.SUPPLIES.values())
+    return LOOP.format(sources=bench.SOURCES, header=corner.header, netlist=corner.netlist, includes=includes, step=STEP,
+                       vdd=corner.vdd, vdig="{vdig}", temp=corner.temp, clock=LOOP_CLOCK, pd_start="{vrail}",
+                       pd_edge=f"{release}", pd_after=f"{release + 1e-9}", pd_end=0, iref=f"{iref}",
+                       currents=currents, stop=f"{stop:.6g}",
+                       first_check=f"{first_decision(release) + READ_CODE_NS * 1e-9:.6g}",
+                       threshold=f"{corner.vdig / 2:.6g}", quiet=QUIET_TICKS, tick=f"{TICK:.6g}",
+                       stop_margin=f"{stop - 1e-12:.9g}", raw=raw.name)
+
+
 def closed_loop(corner, includes, iref):
     release = RELEASE_NS * 1e-9
-    stop = release + LOOP_NS * 1e-9
-    currents = " ".join(f"i({source})" for source in bench.SUPPLIES.values())
-    deck = LOOP.format(sources=bench.SOURCES, header=corner.header, netlist=corner.netlist, includes=includes, vdd=corner.vdd,
-                       vdig="{vdig}", temp=corner.temp, clock=LOOP_CLOCK, pd_start="{vrail}", pd_edge=f"{release}",
-                       pd_after=f"{release + 1e-9}", pd_end=0, iref=f"{iref}", currents=currents, stop=f"{stop}")
     raw = corner.folder / "loop.raw"
-    bench.run(deck, corner.folder, "loop", minutes=75, raw=raw)
+    raw.unlink(missing_ok=True)
+    log = simulate(loop_deck(corner, includes, iref, raw), corner.folder, "loop", minutes=75)
+    if "loop stopped at" not in log or not raw.is_file():
+        raise bench.BenchError("the closed loop did not reach its stop")
     waves = rawfile.read(raw)
     t = waves["time"]
+    stop = t[-1]
     v_load = waves["v(sec_p)"] - waves["v(sec_n)"]
     final = (stop - _whole_periods(FINAL_NS * 1e-9), stop)
 
@@ -242,40 +420,60 @@ def closed_loop(corner, includes, iref):
     starts, ends, watts = measure.power_track(t, v_load, R_LOAD, TRACK_PERIODS / F0, release, stop)
     codes = measure.code_track([waves[f"v(xdut.en{bit})"] for bit in range(3)], corner.vdig / 2)
     below = waves["v(xdut.cmp)"][-1] > corner.vdig / 2
-    locked = measure.holds_code(t, codes, stop - 3 * TICK, top=7, asks_up=below)
+    locked = measure.holds_code(t, codes, stop - QUIET_TICKS * TICK, top=7, asks_up=below)
     figures = {
         "pout_dbm": float(measure.dbm(p_out)),
         "locked": locked,
         "eff_pct": 100 * p_out / p_store,
         "code": int(codes[-1]),
+        "t_stop_ns": (stop - release) * 1e9,
         "pstore_mw": p_store * 1e3,
         **{f"p{name}_mw": watts_ * 1e3 for name, watts_ in shares.items()},
         "h3_dbc": measure.harmonic_dbc(t, v_load, F0, *final),
     }
+    track = {"time": (starts - release), "dbm": measure.dbm(np.maximum(watts, 1e-15)),
+             "code_time": t - release, "code": codes}
 
     # An output that ends outside the window has no settling time, and the figure is left out so
     # that its row fails.
     try:
-        settle = measure.settle_time(starts, ends, measure.dbm(np.maximum(watts, 1e-15)), *WINDOW_DBM, release)
+        settle = measure.settle_time(starts, ends, track["dbm"], *WINDOW_DBM, release)
         figures["t_settle_ns"] = settle * 1e9
     except measure.MeasureError as error:
         print(f"not settled: {error}")
-    return figures
+    return figures, track
+
+
+class Progress:
+    """Prints each phase as it starts, with the simulated time left in the run."""
+
+    def __init__(self):
+        self.left_ns = table_ns() + ramp_ns() + RELEASE_NS + LOOP_MAX_NS
+        self.phase = 0
+
+    def __call__(self, text):
+        self.phase += 1
+        print(f"phase {self.phase} of 3, {text}; about {self.left_ns:.0f} ns of simulation left", flush=True)
+        self.left_ns -= float(re.match(r"[^:]*: (\d+)", text)[1])
 
 
 def main():
     corner = bench.Corner()
     includes = bench.includes(bench.PARENTS + bench.BENCH_PARTS)
-    trim = Trim(corner, includes)
+    progress = Progress()
+    trim = Trim(corner, includes, progress)
     print(f"comparator flips {trim.offset * 1e3:.2f} mV above DET at code {trim.above:03b}")
 
     references = trim.references
     typical_ref = references[0] + (IREF_TYPICAL - IREF_LOW) * (references[1] - references[0]) / (IREF_HIGH - IREF_LOW)
     _, pretrim = measure.settle_code(trim.power_dbm, trim.detector, typical_ref - trim.offset)
-    figures = closed_loop(corner, includes, trim.iref)
+    progress(f"closed loop: {RELEASE_NS + LOOP_MAX_NS} ns at most, at {corner.vdd:g} V and {corner.temp:g} C")
+    figures, track = closed_loop(corner, includes, trim.iref)
     figures |= {"pretrim_dbm": pretrim, "iref_ua": trim.iref * 1e6, "det_trip_v": trim.det_trip,
                 "cmp_offset_mv": trim.offset * 1e3, "range_trim_db": float(trim.power_dbm[-1] - trim.power_dbm[0])}
     bench.report(figures)
+    plot.wakeup(corner.folder / "wakeup.png", track, WINDOW_DBM,
+                f"{corner.name}, {corner.vdd:g} V, {corner.temp:g} C: {figures['pout_dbm']:.2f} dBm at code {figures['code']:03b}")
 
 
 if __name__ == "__main__":

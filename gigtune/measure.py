@@ -148,24 +148,21 @@ def worst_span(spans):
     return worst
 
 
-def trip_level(power_dbm, detector, target_dbm):
-    """Detector voltage at the target power, interpolated in dB between the two codes that bracket it.
+def line_level(low, high, target, reach=0.25):
+    """Detector voltage at the target power on the line through two (power dBm, detector) points.
 
-    Power must rise with the code. A target outside the table is an error.
+    The target may lie beyond either point by at most reach times the step between them.
     """
-    power_dbm = np.asarray(power_dbm, dtype=float)
-    detector = np.asarray(detector, dtype=float)
-    if power_dbm.size != detector.size or power_dbm.size < 2:
-        raise MeasureError("the trim table needs a detector voltage for every code")
-    if np.any(np.diff(power_dbm) <= 0):
-        raise MeasureError("power does not rise with the code, so the table cannot be read")
-    if not power_dbm[0] <= target_dbm <= power_dbm[-1]:
-        raise MeasureError(f"target {target_dbm} dBm lies outside the table {power_dbm[0]:.2f}..{power_dbm[-1]:.2f} dBm")
-    upper = int(np.searchsorted(power_dbm, target_dbm))
-    upper = min(max(upper, 1), power_dbm.size - 1)
-    lower = upper - 1
-    share = (target_dbm - power_dbm[lower]) / (power_dbm[upper] - power_dbm[lower])
-    return detector[lower] + share * (detector[upper] - detector[lower])
+    (p_low, d_low), (p_high, d_high) = low, high
+    step = p_high - p_low
+    if not np.all(np.isfinite([p_low, d_low, p_high, d_high, target])):
+        raise MeasureError("a point or the target is nan or inf")
+    if step <= 0:
+        raise MeasureError("the upper code gives no more power than the lower one")
+    share = (target - p_low) / step
+    if not -reach <= share <= 1 + reach:
+        raise MeasureError(f"target {target} dBm lies too far outside {p_low:.2f}..{p_high:.2f} dBm")
+    return d_low + share * (d_high - d_low)
 
 
 def settle_code(power_dbm, detector, reference):

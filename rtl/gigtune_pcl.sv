@@ -1,8 +1,10 @@
 // Power-control loop of the gigtune tuning bank.
 // PD clears the code at once and is released through a two-flop synchroniser. The code then
-// stays at 000 for 12 ticks while the bias and detector settle, and afterwards steps up by one
-// on each rising edge of CLK32 while the comparator reports the detector below the reference.
-// The code never steps down and saturates at 111.
+// stays at 000 for seven ticks while the bias cell and the detector start, and afterwards steps
+// up by one on a rising CLK32 edge whenever the comparator reports the detector below the
+// reference. The tick after each step is blanked, so every decision reads a detector that has
+// had 47 ns to settle, and a held code is still checked on every tick. The code never steps
+// down and saturates at 111.
 
 `timescale 1ns / 1ps
 
@@ -13,12 +15,14 @@ module gigtune_pcl (
     output logic [2:0] en
 );
 
-  localparam int unsigned HoldTicks = 12;
+  localparam int unsigned HoldTicks = 7;
 
   logic [1:0] release_sync;
   logic [3:0] hold_count;
   logic       running;
   logic       holding;
+  logic       blank;
+  logic       step;
 
   // reset synchroniser
   always_ff @(posedge clk32 or posedge pd) begin
@@ -28,6 +32,7 @@ module gigtune_pcl (
 
   assign running = release_sync[1];
   assign holding = hold_count != 4'(HoldTicks);
+  assign step    = running && !holding && !blank && cmp && en != 3'b111;
 
   // hold-off counter
   always_ff @(posedge clk32 or posedge pd) begin
@@ -35,10 +40,15 @@ module gigtune_pcl (
     else if (running && holding) hold_count <= hold_count + 4'd1;
   end
 
-  // code search, up only
+  // code search, up only, with a blanked tick after each step
   always_ff @(posedge clk32 or posedge pd) begin
-    if (pd)                                       en <= 3'b000;
-    else if (running && !holding && cmp && en != 3'b111) en <= en + 3'd1;
+    if (pd) begin
+      en    <= 3'b000;
+      blank <= 1'b0;
+    end else begin
+      blank <= step;
+      if (step) en <= en + 3'd1;
+    end
   end
 
 endmodule

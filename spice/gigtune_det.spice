@@ -24,9 +24,9 @@ XC4N GN VSS cap_cmim w={c4_side} l={c4_side}
 XRGN GN VB VSS rhigh w=0.5u l={rg_len} b=0
 
 * followers onto one hold capacitor
-XMFP VSTORE GP DET VSS sg13_hv_nmos w=4u l=0.5u ng=1     ; near threshold at 2 uA
+XMFP VSTORE GP DET VSS sg13_hv_nmos w=4u l=0.5u ng=1     ; near threshold at 4 uA
 XMFN VSTORE GN DET VSS sg13_hv_nmos w=4u l=0.5u ng=1
-XCH DET VSS cap_cmim w=20u l=20u                         ; 600 fF, 0.7 mV droop per half period
+XCH DET VSS cap_cmim w=20u l=20u                         ; 600 fF, 1.4 mV droop per half period
 
 * replica
 XMFR VSTORE IREF REF VSS sg13_hv_nmos w=4u l=0.5u ng=1   ; same device and current as a follower
@@ -38,10 +38,19 @@ XCR REF VSS cap_cmim w=20u l=20u                         ; matches the hold node
 XRRA IREF RM VSS rppd w=0.5u l={rrefa_len} b=0           ; 22.7 kohm, +130 ppm/K
 XRRB RM VB VSS rhigh w=0.5u l={rrefb_len} b=0            ; 10.8 kohm, -2300 ppm/K
 
+* replica gate filter
+* VB noise reaches the follower gates through RG with a tau near 7 ns but reached the replica
+* gate unfiltered, and with the faster hold node DET minus REF broke the noise budget. The cap
+* gives R_REF a like tau, so VB noise stays common to both and the noise of R_REF itself is cut.
+XCRF IREF VSS cap_cmim w=10u l=10u                       ; 150 fF, 5 ns with R_REF
+
 * bleed and replica currents from IB
-XMB0 IB IB VSS VSS sg13_hv_nmos w=2u l=2u ng=1           ; 2 uA in, mirrored 1:1
-XMB1 DET IB VSS VSS sg13_hv_nmos w=2u l=2u ng=1
-XMB2 REF IB VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+* The hold node settles with C_H n V_T / I after a code step. At 2 uA it was still 1.2 to 2.2 mV
+* short of a 1 dB step 47 ns later, at the loop's decision, so the bleed runs at twice IB. Four
+* times IB lowers DET so far that the comparator's tail leaves saturation at ss.
+XMB0 IB IB VSS VSS sg13_hv_nmos w=2u l=2u ng=1           ; 2 uA in
+XMB1 DET IB VSS VSS sg13_hv_nmos w=4u l=2u ng=1          ; 4 uA
+XMB2 REF IB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 
 * power-down
 XMZ1 DET PD_S VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

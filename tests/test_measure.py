@@ -149,23 +149,6 @@ POWER = [7.9, 9.1, 10.2, 11.1, 11.9, 12.6, 13.2, 13.7]
 DETECTOR = [0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65]
 
 
-def test_trip_level_interpolates_between_bracketing_codes():
-    assert measure.trip_level(POWER, DETECTOR, 11.5) == pytest.approx(0.475)
-
-
-def test_trip_level_at_a_table_point():
-    assert measure.trip_level(POWER, DETECTOR, 12.6) == pytest.approx(0.55)
-
-
-def test_trip_level_refuses_falling_power_and_outside_targets():
-    with pytest.raises(MeasureError):
-        measure.trip_level(POWER[::-1], DETECTOR, 11.5)
-    with pytest.raises(MeasureError):
-        measure.trip_level(POWER, DETECTOR, 14.0)
-    with pytest.raises(MeasureError):
-        measure.trip_level(POWER[:3], DETECTOR, 9.0)
-
-
 def test_settle_code_is_first_code_reaching_reference():
     assert measure.settle_code(POWER, DETECTOR, 0.47) == (4, 11.9)
     assert measure.settle_code(POWER, DETECTOR, 0.9) == (7, 13.7)
@@ -202,3 +185,19 @@ def test_flip_point_refuses_no_flip_two_flips_and_garbled_input():
         measure.flip_point([0, np.nan, 2], np.array([False, True, True]))
     with pytest.raises(measure.MeasureError):
         measure.flip_point(levels, [0, 0, 1, 1, 1])
+
+
+def test_line_level_interpolates_and_extrapolates_a_little():
+    assert measure.line_level((11.0, 0.40), (12.0, 0.44), 11.5) == pytest.approx(0.42)
+    assert measure.line_level((11.0, 0.40), (12.0, 0.44), 12.2) == pytest.approx(0.448)
+    assert measure.line_level((11.0, 0.40), (12.0, 0.44), 10.9) == pytest.approx(0.396)
+    # a swapped pair is refused rather than read backwards
+    with pytest.raises(measure.MeasureError):
+        measure.line_level((12.0, 0.44), (11.0, 0.40), 11.5)
+
+
+def test_line_level_refuses_far_targets_and_garbled_points():
+    with pytest.raises(measure.MeasureError):
+        measure.line_level((11.0, 0.40), (12.0, 0.44), 12.5)
+    with pytest.raises(measure.MeasureError):
+        measure.line_level((11.0, float("nan")), (12.0, 0.44), 11.5)

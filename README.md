@@ -83,14 +83,14 @@ Rows left open, each with its best figure and the attempts behind it, are listed
 `signoff/pending`, which CI prints; the attempts are in `doc/design_notes.md`. The model, the
 logic's bench around it and the flow rows have no bench yet, so they have no figure.
 
-The trim reads the reference through the comparator. After the table of detector voltage against
-code, the first code above the trip is held while IREF ramps under a 125 MHz tester clock, and the
-comparator's flip gives its offset, which the reference then carries. A trimmed part that holds its
-code while the store sags trips lower than the closed loop does: `make trimcheck` (outside CI) found
-three mismatch samples flipping 0.58 to 0.76 dB below the 11.6 dBm trip, where 0.15 dB is allowed,
-one of them at 10.84 dBm, below the 11 dBm floor. The table and the loop read the detector 16 ns
-after each code step, when it is still about 20 mV short of its settled value. This is open;
-`signoff/pending` and the design notes carry it.
+The trim reads the reference through the comparator, once, at 2.0 V and 27 C. A table of the eight
+codes picks the two codes around the trip (11.35 dBm, 12 dBm less half the largest landing step).
+A second run holds the lower code, steps to the upper one and ramps IREF under a 125 MHz tester
+clock, so that the comparator's flip gives its offset at that code. Both codes' power and detector
+voltage are read at the end of their own holds, as a code that the loop holds reads them, and the
+reference is the detector voltage at the trip on the line between them plus the offset. The loop
+blanks the tick after each step, so each decision reads the detector 46.9 ns after a step rather
+than 15.6 ns, and a held code is still checked on every tick.
 
 ## Commands
 
@@ -99,8 +99,11 @@ make macro     # the whole macro at typical: trim at 2.0 V and 27 C, then the cl
 make test      # measurement and logic tests (pytest, Icarus)
 ```
 
-Both install the Python packages of `requirements.txt` first. `make macro` passes when the typical
-closed-loop row is met and fails when a simulation fails. `make signoff` runs the sign-off
+Both install the Python packages of `requirements.txt` first. `make macro` prints each phase of the
+loop bench as it starts (trim table, held codes with the offset ramp, closed loop) with the
+simulated time left, ends with the bench's figures and `build/macro_wakeup.png` (load power and code
+against time from power-down release), passes when the typical closed-loop row is met and fails
+when a simulation fails. `make signoff` runs the sign-off
 configuration `signoff/gigtune.toml` at every corner, `make bench BENCH=openloop CORNER=ss` runs one
 bench at one corner, and `make crossed` and `make trimcheck` make the runs outside CI that the
 design notes record.

@@ -157,8 +157,8 @@ straight line fitted to the ramp, since the crest ripple and the latch's kickbac
 levels non-monotonic. With the five-stage chain the held code's DET sat 15 to 35 mV above its table
 value and REF trailed the IREF ramp by about 10 mV, so a ramp to 42 mV above the table value
 flipped on its last decision at ss and ff and not at all at tt (a .ci/run stopped for it). The
-ramp now runs 24 decisions from the table value to 72 mV above it, and at tt, ss, ff and two
-mismatch samples it flips on decision 10 to 13, with at least 27 mV to spare either way.
+ramp was then widened to 24 decisions from the table value to 72 mV above it. Since the trim reads
+the held codes, the ramp is centred on the held code's DET instead (next entries).
 
 **A part that holds its code trips 0.6 to 0.8 dB low.** `make trimcheck` holds the code just above the
 trip with the part's trimmed IREF and ramps VSTORE_PA, so that the power rises through the trip as it
@@ -185,8 +185,49 @@ short 16 ns after the step with its 2 uA bleed, since the hold node settles with
 detector alone therefore cannot bring the trip within 0.15 dB at ss; the loop has to decide later after
 a step than the 16 ns that the plan's one step per tick allows (for example one step every second tick,
 decided 47 ns after the step, which puts the worst settling at 28 ticks, about 890 ns, against the 1000
-ns row), with the trim table's slots to match. Neither is built yet, and the trip error stays on the
-pending list.
+ns row), with the trim table's slots to match. The next entry gives the fix.
+
+**Decisions and the trim read settled values.** Three changes, each from the entry above:
+
+- The logic blanks the tick after each code step (rtl/gigtune_pcl.sv), so the decision that acts on a
+  new code falls 46.9 ns after the step, not 15.6 ns. A held code is still checked on every tick.
+- The detector's bleed and replica currents are 4 uA, twice IB. The hold node alone then comes
+  within 0.2 mV (tt) to 0.5 mV (ss) of a 1 dB step 47 ns later, against 1.2 to 2.2 mV at 2 uA. At 8
+  uA DET fell far enough that the comparator's tail left saturation at ss (below about 0.33 V), so
+  4 uA was kept. The faster hold node let the noise of R_REF and VB through to DET minus REF (292 uV
+  against 280 uV at 8 uA), and a 150 fF capacitor on the replica's gate (XCRF) gives R_REF the same
+  5 ns filter that RG gives the followers. The detector rows all hold again (runs of this tree):
+  noise_budget 209 to 242 uV, trip_temperature within 0.04 dB with det_temp retrimmed to 9.36 uA,
+  trip_harmonic within 0.078 dB, and 0.126 dB at ff, -20 C, 2.5 V (0.160 dB before).
+- The trim reads the two codes around the trip as a held code reads them. Even with the faster hold
+  node, DET goes on rising for about 100 ns after a unit turns on, while BN and BP recover from the
+  unit's gate charge. Probe decks of the core (2.0 V, 27 C, 8 uA bleed, unit 2 turned on by the
+  step from 011 to 100) read DET minus REF:
+
+| corner | before | 16 ns | 31 ns | 47 ns | 62 ns | 80 ns | 100 ns |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 26.1 mV | 50.7 mV | 56.8 mV | 59.5 mV | 60.7 mV | 61.5 mV | 61.7 mV |
+| ss | -15.5 mV | -0.8 mV | 8.2 mV | 11.0 mV | 12.8 mV | 14.0 mV | 14.8 mV |
+
+  BN rose by 10 mV (tt) and 12 mV (ss) at the step and recovered over about 60 ns, and the load
+  power peaked at 31 ns and fell by 0.02 to 0.03 dB after it, so the slow part is the stage and its
+  bias lines, not the detector. A table settled to 0.5 mV would need slots of about 100 ns, 800 ns
+  for eight codes. The table therefore keeps 20 ns slots and only picks the two codes around the
+  trip. A second deck holds the lower code for 64 ns from the start, steps to the upper one, waits
+  48 ns, ramps IREF for the comparator's offset at that code and ends 248 ns in. Each code's power
+  and DET are read at the end of its own hold, and the trip's DET lies on the line through the two
+  points (measure.line_level, which allows a quarter step beyond either point, since the short
+  slots may read the bracket's powers a little off). At ss the held upper code's DET was still
+  rising by about 9 mV between 32 and 86 ns after its step, so the ramp's levels are REF minus DET
+  as measured at each decision, not the IREF ramp.
+
+The offset ramp is centred 10 mV above the table's DET for the upper code, since the held DET sits
+2 to 16 mV above the 20 ns reading, and spans 24 mV in 16 decisions of 1.5 mV. A part whose
+comparator does not flip in the span gets another span, shifted by half its width towards the flip,
+up to three times. The first centred ramp at ss (20 mV wide, 6 mV above the table) missed because
+DET rose by 9 mV during it, and its shifted span then read "below" throughout, so the flip lay on
+the boundary between the two spans. The spans now overlap. The 1.5 mV step puts the flip within
+0.75 mV, about 0.025 dB at the detector's 28 to 30 mV/dB (det_harmonic).
 
 **The loop bench's operating point failed at ss, 2.5 V.** The loop deck starts with PD asserted, and
 there the new selectors left INN floating: BN sits at ground in power-down, so the PMOS that pulls
@@ -200,8 +241,8 @@ They move by 0.3 to 0.4 V between the two solutions. None of them is a circuit f
 one is the middle of an off stack or the gate of an off device, and leakage sets it in silicon.
 
 **The trim table read units that had not settled.** With the old selectors the table's code 011 read
-41 mV low at tt, and at ss code 100 read below code 011. The code slots are now 16 ns after a 40 ns
-settling time.
+41 mV low at tt, and at ss code 100 read below code 011. The code slots were then set to 16 ns after
+a 40 ns settling time. The table now only picks the codes around the trip (above).
 
 ## Network
 
