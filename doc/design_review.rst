@@ -41,9 +41,12 @@ at a corner.
        so the efficiency is 9 to 11 % at tt. Even a driver that costs nothing beyond charging the
        gates gives 14.6 %.
      - high
-     - No fix reaches 15 %. Gated unit segments replace series switches, and off segments stop
-       toggling. Three attempts are recorded in the design notes; the third, the lv drive chain,
-       gives about 11 % at 1.5 V in open loop. The row stays binding and open.
+     - No fix reaches 15 % yet. Gated unit segments replace series switches, and off segments stop
+       toggling. Three attempts are recorded in the design notes, and the third, the lv drive chain,
+       gives about 11 % at 1.5 V in open loop. The 14.6 % bound for a free driver was the plan's
+       estimate. The built stage gives 28 % at tt, 1.5 V, code 111 with a chain that costs nothing
+       (L3), so the chain's share, not a physical limit, sets the figure. The row stays binding and
+       open.
      - loop bench ``eff_pct`` at 1.5 V, with ``pdrv_mw``, ``pstage_mw`` and ``paux_mw`` printed apart
    * - R4
      - Series MIMs at ff, 2.5 V, code 111 carried the stage's 1.25 V mean as DC plus 2.5 to 3.0 V of
@@ -80,11 +83,9 @@ at a corner.
      - 15 closed-loop points of about 15 CPU-minutes each, in two waves on 8 cores, used the whole CI
        budget before anything else ran.
      - medium
-     - Each point runs a trim table (eight codes of 16 ns), an offset ramp of 24 tester decisions
-       and 780 ns of closed loop, at a 10 ps step with the default integration and a carrier with no
-       breakpoints. A point costs about 40 minutes with every core busy, so the fifteen take two
-       waves and a clean-clone ``.ci/run`` took 89 minutes. Open: under 60 minutes needs a point
-       under about 25 CPU-minutes.
+     - A point ran a trim table (eight codes of 16 ns), an offset ramp of 24 tester decisions and
+       780 ns of closed loop at a 10 ps step, about 40 minutes with every core busy, so a
+       clean-clone ``.ci/run`` took 89 minutes. It now costs about 23 CPU-minutes (L2, L7).
      - ``.ci/run`` prints the time of each configuration
    * - S1
      - A slow part at 85 C and 1.5 V has 13 to 14 ohm of switch resistance, so code 111 gives about
@@ -111,8 +112,7 @@ at a corner.
        while IREF ramps under a tester clock, and the flip gives the offset that the reference
        then carries. ``make trimcheck`` then found that a part holding its code trips 0.58 to 0.76
        dB low, because DET is still about 20 mV short of its settled value 16 ns after a code step,
-       where the table and the loop read it. Open (design notes, "A part that holds its code trips
-       0.6 to 0.8 dB low").
+       where the table and the loop read it. The trim and the loop now read settled values (L1).
      - loop bench (``cmp_offset_mv``) and its mismatch rows, ``make trimcheck`` (three trimmed
        mismatch samples, outside CI)
    * - S4
@@ -174,8 +174,9 @@ biased from the store. The change was reviewed in the same way before it was bui
      - medium
      - R_b(C_c + C_gate) is 1.8 ns at tt, and the level shifter flips in 1.7 ns at ss, -20 C.
        The bias buffers are faster and the P selectors no longer wait for ENSB, which took the
-       error from 5.3 % to 4.68 %. At ss, -20 C the gates settle through R_b with 3.5 to 4 ns and
-       BP is still about 14 mV off, so the row stays open after four recorded attempts.
+       error from 5.3 % to 4.68 %. The loop now decides 46.9 ns after a step, where the row reads
+       2.35 % at ss, -20 C, because BN and BP take about 60 ns to recover from the unit's gate
+       charge. The row stays open after four recorded attempts.
      - ``benches/unit_step.sp`` at ss (row ``unit_gate_bias``), ``benches/ls_flip.sp`` (rows
        ``level_shifter_rise`` and ``level_shifter_fall``, 3 ns)
    * - G5
@@ -185,3 +186,77 @@ biased from the store. The change was reviewed in the same way before it was bui
      - The DC resistors on the primary sit over a well held at the stage's mean (node MID). The
        largest voltage across any device is 3.31 V.
      - stress bench at ff, 2.5 V, every code, every device of the core (row ``device_stress``)
+
+Review of the corners work and of settled decisions
+---------------------------------------------------
+
+The corners work landed with every closed-loop point of CI inside the window on the schematic. Its
+review read the netlists, design notes and runs, and a second review, new to the plan, read the
+planned change (decisions on settled readings, a cheaper loop point) and worked its cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - A trimmed part that holds its code while the store sags stepped up 0.58 to 0.76 dB below the
+       11.6 dBm trip, one sample at 10.84 dBm. The table and the loop read DET 16 ns after a step,
+       about 20 mV short of what a held code reads.
+     - high
+     - The logic blanks the tick after each step, so a decision reads DET 46.9 ns after it. The
+       detector's bleed is 4 uA. The trim reads the two codes around the trip at the end of their
+       own holds, as a held code reads them. The README gives the figures of ``make trimcheck``.
+     - ``make trimcheck`` (outside CI), row ``detector_settling`` (openloop) at every corner
+   * - L2
+     - CI took 89 minutes on 8 cores, with a loop point at about 40 CPU-minutes, before the
+       extracted core, the model bench and the flow are added.
+     - high
+     - A loop point costs about 23 CPU-minutes (design notes, "A loop point's budget"), and
+       ``.ci/run`` prints the minutes and CPU-minutes of each configuration.
+     - ``.ci/run``'s printed times
+   * - L3
+     - R3 and the design notes said that a driver costing nothing beyond the gates gives 14.6 %, so
+       the efficiency row was out of reach. The built design gives 10.4 % at tt, 1.5 V, code 111 and
+       28 % with a free chain.
+     - high
+     - The record is corrected (design notes, "Efficiency"). The openloop bench prints every share
+       of the store power at code 111: stage, power into the primary, transformer loss, drive chain
+       and auxiliary blocks. The row stays open with its three attempts.
+     - openloop (``pload_mw``, ``pstage_mw``, ``ppri_mw``, ``pxfmr_mw``, ``pdrv_mw``,
+       ``paux_mw``, ``pstore_mw``)
+   * - L4
+     - The openloop bench gave each code 12 ns before its window, and at ss the stage's power takes
+       about 30 ns to settle after a step.
+     - medium
+     - Each slot is one CLK32 tick. At ss every code's power is within 0.014 dB of its value with
+       slots twice as long.
+     - openloop at ss, run with both slots (design notes)
+   * - L5
+     - Once the table is read settled, a ramp that starts at the table value and only rises starts
+       at its own flip for most parts, and the trim fails.
+     - high
+     - The ramp is centred 10 mV above the upper code's table value, where its held DET lies, and
+       spans 24 mV in 16 decisions. A ramp that does not flip is followed by one shifted by half its
+       width, up to three times. The typical IREF is 10.37 uA (loop, tt, 2.0 V).
+     - the loop bench at every point, ``make trimcheck``
+   * - L6
+     - With the trip at 11.6 dBm, a wake-up that lands on the largest step reaches 13.06 dBm, and a
+       decision 47 ns after a step still reads short.
+     - high
+     - The trip is 11.345 dBm, 12 dBm less half the largest landing step of 1.31 dB. The bottom
+       edge is 11.345 - 0.15 = 11.195 dBm. The top edge is 11.345 + 1.31 + 0.15 plus the decision's
+       shortfall after the largest unit's step, which is at most 0.163 dB (ss), so 12.97 dBm.
+     - row ``detector_settling`` (at most 0.19 dB), the loop bench at every point
+   * - L7
+     - Settled decisions lengthen the loop point: seven steps with blanked ticks end about 840 ns
+       after release, and eight settled table slots take about 400 ns.
+     - high
+     - The hold-off is seven ticks (the first decision comes at least 234 ns after release, against
+       a bias start-up of at most 219 ns), the closed loop ends two ticks after its last step, the
+       table's slots are 20 ns and only pick the bracket, and the step is 12 ps with a 10 ps rerun.
+     - design notes, "A loop point's budget"; ``.ci/run``'s printed times

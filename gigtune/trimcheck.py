@@ -1,8 +1,8 @@
-"""Trim check: the trip power of a trimmed part, as its own comparator sees it, at 2.0 V and 27 C.
+"""Trim check: the trip power of a trimmed part, as its own comparator sees it, at 27 C.
 
 After the production trim, the code just above the trip is held with the trimmed IREF while the
-stage's store pin sweeps up and then down, so that the output power passes through the trip both
-ways. The detector lags a sweep, so the trip is the mean of the two flips, and each is printed.
+store sweeps up and then down, so that the output power passes through the trip both ways. The
+detector lags a sweep, so the trip is the mean of the two flips, and each is printed.
 """
 
 import sys
@@ -13,7 +13,7 @@ from gigtune import bench, loop, measure, rawfile
 
 SETTLE_NS = 64
 DECISIONS = 24
-SPAN = 0.10
+SPAN = 0.14
 POWER_WINDOW_NS = 4
 
 
@@ -31,7 +31,7 @@ def flips(levels, below, decide, middle):
 
 
 def check(corner, includes, code, expected_dbm, iref):
-    """Power in dBm at which the comparator flips while VSTORE_PA sweeps up and down at the held code."""
+    """Power in dBm at which the comparator flips while the store sweeps up and down at the held code."""
     settle = SETTLE_NS * 1e-9
     stop = loop.ramp_stop(settle, 2 * DECISIONS)
     # Class-D power goes with the supply squared, so this sweep centres the trip.
@@ -40,9 +40,13 @@ def check(corner, includes, code, expected_dbm, iref):
     deck = loop._trim_deck(corner, includes, purpose=f"trip check at code {code:03b}", clock=loop.tester_clock(),
                            codes=loop.held_code(code), comparator=loop.COMPARATOR, iref=f"{iref}", saves="v(sec_p) v(sec_n) v(cmp)",
                            stop=f"{stop}")
-    deck = deck.replace("vspa vspa_s 0 {vsup}", f"vspa vspa_s 0 {sweep(settle, stop, low, high)}")
-    if f"pwl(0 {low}" not in deck:
-        raise bench.BenchError("the stage's store source was not found in the trim deck")
+    # Both store pins sweep, as the store sags. Sweeping the stage's pin alone leaves BP at its
+    # place below the other pin, so the PMOS switches lose drive and the power falls about three
+    # times faster than the supply squared.
+    for pin in ("vspa vspa_s", "vsaux vsaux_s"):
+        if f"{pin} 0 {{vsup}}" not in deck:
+            raise bench.BenchError(f"the store source {pin.split()[0]} was not found in the trim deck")
+        deck = deck.replace(f"{pin} 0 {{vsup}}", f"{pin} 0 {sweep(settle, stop, low, high)}")
     raw = corner.folder / "trimcheck.raw"
     loop.simulate(deck, corner.folder, "trimcheck", minutes=30, raw=raw)
     waves = rawfile.read(raw)

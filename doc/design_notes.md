@@ -267,20 +267,41 @@ and C_u 0.135 pF gave 6.37 dB with a largest step of 1.31 dB with the first driv
 
 ## Efficiency
 
-The row asks for 15 % at 1.5 V, and the plan's own bound with a driver that costs nothing is 14.6 %,
-so it is expected to stay out of reach. The records so far, from the openloop bench:
+The row asks for 15 % at 1.5 V at the worst corner. The records so far:
 
 | attempt | design | figure |
 | --- | --- | --- |
 | 1 | eight-stage DC-coupled driver | nothing at 1.5 V; 6.5 % at 2.0 V, code 111, tt (driver 177 mW, stage 154 mW, 23 mW out) |
 | 2 | four AC-coupled stages | nothing at 1.5 V; 8.5 % at 2.0 V, code 111, tt (driver 134 mW, stage 162 mW) |
+| 3 | lv chain on the 1.2 V rail, AC-coupled gates, rail counted at the store voltage | closed loop at 1.5 V: 10.3 % at ss, 9.0 % at tt and 7.4 % at ff (loop, .ci/run of dbc5c31) |
 
-| 3 | lv chain on the 1.2 V rail, AC-coupled gates, rail counted at the store voltage | closed loop at 1.5 V: 10.9 % at ss (code 110, 12.06 dBm); code 111 in open loop at 1.5 V: 10.5 % at tt (12.5 dBm, stage 69 mW, chain 100 mW), 11.1 % at ss, -20 C, 9.6 % at ss, 85 C; closed loop 7.6 % at tt, 2.0 V (code 011, stage 87 mW, chain 117 mW) |
+An earlier version of this section, and review row R3, said that a driver that costs nothing beyond
+charging the gates gives 14.6 %, so the row could not be met. That bound was the plan's estimate,
+and the built design does not bear it out. The openloop bench prints every share of the store
+power at code 111. At 1.5 V (openloop of this tree, run at each corner with vdd 1.5):
 
-With the five-stage chain the closed loop at 1.5 V gives 10.3 % at ss, 9.0 % at tt and 7.4 % at ff
-(loop, .ci/runs of afd7571 and dbc5c31). Attempt 3 is the first to give output at 1.5 V, but it does not reach 15 %. The chain charges about
-5.8 pF of coupled gate a side at 2.45 GHz at twice the ideal C V^2 f, and the stage hard-switches the
-drain capacitance of switches sized for ss, 85 C. The row stays open with these figures.
+| share at code 111, 1.5 V | tt, 27 C | ss, -20 C | ff, 85 C |
+| --- | --- | --- | --- |
+| load (pload_mw) | 21.9 mW (13.40 dBm) | 20.3 mW (13.09 dBm) | 19.2 mW (12.84 dBm) |
+| into the primary (ppri_mw) | 33.8 mW | 31.7 mW | 29.8 mW |
+| transformer model's loss (pxfmr_mw) | 11.9 mW | 11.4 mW | 10.6 mW |
+| stage from the store (pstage_mw) | 78.2 mW | 67.3 mW | 82.2 mW |
+| drive chain, at the store voltage (pdrv_mw) | 131.9 mW | 107.2 mW | 156.9 mW |
+| auxiliary blocks (paux_mw) | 0.3 mW | 0.2 mW | 0.4 mW |
+| all of the store (pstore_mw) | 210.4 mW | 174.8 mW | 239.5 mW |
+| efficiency (eff111_pct) | 10.4 % | 11.6 % | 8.0 % |
+
+The drive chain takes more than the stage at every corner, about 88 mA from its rail at tt. It
+moves about 13 to 16 pF of hv gate charge through the coupling capacitors at code 111 and draws
+about twice that charge's C V^2 f. With a chain that cost nothing the figure at tt would be 28 %,
+so the row is not out of reach on physical grounds. The stage turns about 43 % of its supply power
+into power at the primary, because switches sized for ss, 85 C, 1.5 V hard-switch their drain
+capacitance, and the transformer model passes 65 % of that to the load. A trial outside the project
+that cut the chain's pre-drivers and finals by 20 to 50 % saved at most 20 % of its current for
+0.4 dB and 0.65 points, so the lever is the switches' own gate charge, not the chain's fan-out:
+a switch with less gate charge per ohm (an lv device under an hv cascode), a drive that recovers
+the gate charge, or a smaller always-on fixed segment. The row stays open with these three attempts
+and is taken up again once the drawn core and the model stand.
 
 ## Crossed corners
 
@@ -303,6 +324,13 @@ cap bcs (10.60 dBm with the four-stage chain), so both reach 11 dBm. The closed 
 2.0 V and 27 C, locks at code 110 with 11.86 dBm (cap wcs) and at code 111 with 11.15 dBm (cap bcs),
 settling in 593 and 656 ns (loop, row slow_hot_power of benches/offline.toml): it holds, with 0.15 dB
 to spare at the top code. The misses stay on the pending list.
+
+In short, what failed at the crossings on dbc5c31 was the PMOS drive lines' edges and BP's error at
+the decision at ss, 85 C, 1.5 V, and the detector's trip shift with a third harmonic at ff, -20 C,
+2.5 V. With the 4 uA detector bleed of this tree, det_harmonic gives 0.126 dB at ff, -20 C, 2.5 V,
+inside 0.15 dB. The loop now decides 46.9 ns after a step, while bias_step still judges BP 15.6 ns
+after it, so its 23.6 mV at ss, 85 C is a stricter reading than the loop sees. The other crossed
+runs were not repeated with this tree.
 
 ## Detector and bias
 
@@ -393,6 +421,32 @@ loop point about 40 minutes in two waves, with the runs outside CI at the lowest
 That is still more than the 60 minutes aimed at: under 60 needs each point under about 25
 CPU-minutes, that is, fewer time points or fewer simulated nanoseconds (trim table 168 ns, offset ramp
 240 ns, closed loop 800 ns).
+
+**A loop point's budget.** Before settled decisions a loop point simulated 1208 ns: a trim table of
+168 ns (40 ns start and eight 16 ns slots), an offset ramp of 240 ns (40 ns and 25 tester periods)
+and 800 ns of closed loop (20 ns in power-down and 780 ns from release), at about 2 s a nanosecond
+with every core busy, so about 40 CPU-minutes. Fifteen points took two waves of about 40 minutes
+on 8 cores (.ci/run of dbc5c31, 89 minutes). Settled decisions alone would have made it longer:
+seven steps with blanked ticks end about 840 ns after release, and eight settled table slots need
+about 800 ns (above). The point now runs:
+
+| phase | simulated | how it is set | elapsed at tt, 2.0 V |
+| --- | --- | --- | --- |
+| trim table | 192 ns | 32 ns start, eight 20 ns slots that only pick the bracket, no comparator or logic | 435 s (2.3 s/ns) |
+| held codes and offset ramp | 248 ns | lower code 64 ns, upper code 48 ns, 17 tester periods | 454 s (1.8 s/ns) |
+| closed loop | 20 ns + 2 ticks a step + 308 ns | hold-off of seven ticks, ends two ticks after its last step | 785 s for 520 ns (1.5 s/ns) |
+
+The elapsed times come from the runs of this tree at tt, 2.0 V; ss, 1.5 V and ff, 2.5 V, three at
+once beside up to eight other simulations on 8 cores. The three points took 22.1, 23.8 and 24.5
+CPU-minutes and locked at codes 011, 101 and 010, the closed loop ending 500, 625 and 437 ns after
+release. The hold-off was twelve ticks, and the bias cell starts within 219 ns at every corner
+(startup, ss, 1.5 V), so seven ticks put the first decision at least 234 ns after release whatever
+the phase of CLK32. At that decision the code is 000, at least 1 dB below the trip at every corner
+and supply. The closed loop ends once its code has held over two decisions with the comparator
+asking for no step, or at 111, through a .control loop that pauses ngspice after every CLK32 edge.
+The step is 12 ps, with a 10 ps rerun of any deck that stops on a too-small step, as the loop deck at
+ff, 1.5 V did at 12 ps on power-down release both in a .ci/run of 5ee4032 and in a run of this tree
+(14 ps passed there, and 10 ps ran 11 % slower than 14 ps over those 120 ns).
 
 **The core costs about 2 s of CPU per simulated nanosecond.** The lv chain, the selectors and the
 bias buffers doubled the device count of the first cut, and a loop point (trim table, offset ramp
