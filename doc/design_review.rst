@@ -210,14 +210,17 @@ planned change (decisions on settled readings, a cheaper loop point) and worked 
      - high
      - The logic blanks the tick after each step, so a decision reads DET 46.9 ns after it. The
        detector's bleed is 4 uA. The trim reads the two codes around the trip at the end of their
-       own holds, as a held code reads them. The README gives the figures of ``make trimcheck``.
+       own holds, as a held code reads them. ``make trimcheck`` gives -0.105 to +0.071 dB over three tt samples and
+       one ss and one ff part.
      - ``make trimcheck`` (outside CI), row ``detector_settling`` (openloop) at every corner
    * - L2
      - CI took 89 minutes on 8 cores, with a loop point at about 40 CPU-minutes, before the
        extracted core, the model bench and the flow are added.
      - high
      - A loop point costs about 23 CPU-minutes (design notes, "A loop point's budget"), and
-       ``.ci/run`` prints the minutes and CPU-minutes of each configuration.
+       ``.ci/run`` prints the minutes and CPU-minutes of each configuration. The run of 0675555
+       took 58 minutes and 394 CPU-minutes on 8 cores. A 2-core machine would need about 200
+       minutes.
      - ``.ci/run``'s printed times
    * - L3
      - R3 and the design notes said that a driver costing nothing beyond the gates gives 14.6 %, so

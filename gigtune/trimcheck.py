@@ -18,7 +18,7 @@ POWER_WINDOW_NS = 4
 
 
 def sweep(settle, stop, low, high):
-    """The stage supply: held low, then up to high and back down, each way over half the sweep."""
+    """The store: held low, then up to high and back down, each way over half the sweep."""
     middle = (settle + stop) / 2
     return f"pwl(0 {low} {settle} {low} {middle} {high} {stop} {low})"
 

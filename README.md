@@ -22,62 +22,71 @@ runs at 131 ps a stage at tt and 167 ps at ss, 85 C, against the carrier's 204 p
 the first cut's hv chain gave no output at 1.5 V at any corner. The lv chain drives each hv switch
 gate through its own MIM, and the gate is biased from the store side (BN one hv NMOS V_GS plus
 about 0.3 V above ground, BP likewise below the store), so the gate swing no longer shrinks with
-the store. Its NMOS drive lines rise in 34 ps at ss, and the closed loop now holds 11.8 to 12.6 dBm
-from 1.5 to 2.5 V at every corner. The rail's current is counted at the store voltage in every
+the store. Its NMOS drive lines rise in 34.6 ps at ss, and the closed loop holds 11.47 to 12.38 dBm
+from 1.5 to 2.5 V at every corner, and 11.33 to 12.32 dBm over the mismatch samples. The rail's current is counted at the store voltage in every
 efficiency figure, because the patch makes the 1.2 V rail from the store.
 
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE with kit junction areas and
-estimated wire loads, no layout yet). They are the figures of one `.ci/run` of commit dbc5c31 in a
-clean clone on 8 cores, which took 89 minutes. Each is the worst over the corners, supplies and
-mismatch samples that its row names, so a result gives the least and the greatest value with the
-point of each. Closed-loop points trim the part at 2.0 V and 27 C, then run the whole macro from
-power-down release. Stretch rows are printed and gate nothing.
+estimated wire loads, no layout yet). They are the figures of one `.ci/run` of commit 0675555 in a
+clean clone on 8 cores, which took 58 minutes and 394 CPU-minutes. The commit after it changes
+only documents, the pending list, the exit status of `make macro` and the order and split of the
+openloop rows of `signoff/gigtune.toml`. Each figure is the worst over the corners, supplies and mismatch samples
+that its row names, so a result gives the least and the greatest value with the point of each.
+Closed-loop points trim the part at 2.0 V and 27 C, then run the whole macro from power-down
+release. Stretch rows are printed and gate nothing.
 
 | row | limit | result | bench and points |
 | --- | --- | --- | --- |
-| function_typical | 11 to 13 dBm | 12.14 dBm (tt vdd=2.0) | loop, 1 point |
-| function_corners | at least 1 | 1 (tt vdd=1.5) | loop, 9 points |
-| closed_loop_power | 11 to 13 dBm | 11.78 to 12.59 dBm (ss vdd=2.0; ss vdd=2.5) | loop, 9 points |
-| closed_loop_power_mismatch | 11 to 13 dBm | 11.86 to 12.45 dBm (tt vdd=1.5 sample 1; tt vdd=2.5 sample 2) | loop, 6 points |
-| pretrim_power (stretch) | 11 to 13 dBm | 10.64 to 14.19 dBm (ff vdd=2.0; ss vdd=2.0), not met | loop, 3 points |
-| open_loop_range | at least 6 dB | 6.423 dB (tt vdd=2.0) | openloop, 1 point |
-| efficiency_low_store | at least 15 % | 7.42 to 10.33 % (ff vdd=1.5; ss vdd=1.5), not met | loop, 3 points |
-| settle_time | at most 1000 ns | 470.2 to 592.7 ns (tt vdd=2.5; ff vdd=1.5) | loop, 6 points |
-| powerdown_current | at most 1 uA | 0.09229 uA (ff) | pdown, 1 point |
-| aux_current | at most 500 uA | 287.2 uA (tt) | current, 1 point |
-| device_stress | at most 3.6 V | 3.436 V (ff) | stress, 1 point |
-| efficiency_typical (stretch) | at least 25 % | 7.492 % (tt vdd=2.0), not met | loop, 1 point |
-| closed_loop_power_tight (stretch) | 11.5 to 12.5 dBm | 12.07 to 12.36 dBm (tt vdd=1.5; tt vdd=2.5) | loop, 3 points |
-| bias_startup | at most 300 ns | 110.6 to 218.8 ns (ff vdd=2.5; ss vdd=1.5) | startup, 6 points |
+| function_typical | 11 to 13 dBm | 12.15 dBm (tt vdd=2.0) | loop, 1 point |
+| function_corners | at least 1 | 1 at every point | loop, 9 points |
+| closed_loop_power | 11 to 13 dBm | 11.47 to 12.38 dBm (ff vdd=2.0; tt vdd=2.5) | loop, 9 points |
+| closed_loop_power_mismatch | 11 to 13 dBm | 11.33 to 12.32 dBm (tt vdd=2.5 sample 2; tt vdd=2.5 sample 3) | loop, 6 points |
+| pretrim_power (stretch) | 11 to 13 dBm | 10.65 to 13.55 dBm (ff vdd=2.0; ss vdd=2.0), not met | loop, 3 points |
+| open_loop_range | at least 6 dB | 6.44 dB (tt vdd=2.0) | openloop, 1 point |
+| efficiency_low_store | at least 15 % | 7.42 to 10.36 % (ff vdd=1.5; ss vdd=1.5), not met | loop, 3 points |
+| settle_time | at most 1000 ns | 313.5 to 558.4 ns (tt vdd=2.5; ff vdd=1.5) | loop, 6 points |
+| powerdown_current | at most 1 uA | 0.0922 uA (ff) | pdown, 1 point |
+| aux_current | at most 500 uA | 290.2 uA (tt) | current, 1 point |
+| device_stress | at most 3.6 V | 3.435 V (ff) | stress, 1 point |
+| efficiency_typical (stretch) | at least 25 % | 7.52 % (tt vdd=2.0), not met | loop, 1 point |
+| closed_loop_power_tight (stretch) | 11.5 to 12.5 dBm | 12.08 to 12.38 dBm (tt vdd=1.5; tt vdd=2.5) | loop, 3 points |
+| bias_startup | at most 300 ns | 110.6 to 218.9 ns (ff vdd=2.5; ss vdd=1.5) | startup, 6 points |
 | model_agreement | at most 0.5 dB | no bench yet | model |
 | logic_bench | at most 0 | no figure yet, the bench around the model is not built | logic |
 | logic_reset | at most 0 | 0 (tt) | logic, 1 point |
 | flow_violations | at most 0 | no bench yet | flow |
 | flow_slack_slow | at least 0 ns | no bench yet | flow |
 | flow_slack_fast | at least 0 ns | no bench yet | flow |
-| noise_budget | at most 280 uV | 224.3 to 242.9 uV (ss; ff) | det_noise, 3 points |
-| noise_trip_share | at most 0.1 dB | 0.04518 to 0.04777 dB (ff; ss) | det_noise, 3 points |
-| unit_gate_bias | at most 1 % | 4.696 % (ss), not met | unit_step, 1 point |
-| gate_bias_step_n | at most 20 mV | 0.4466 to 8.621 mV (ff; ss) | bias_step, 3 points |
-| gate_bias_step_p | at most 20 mV | 1.066 to 17.21 mV (ff; ss) | bias_step, 3 points |
-| gate_bias_stability | at least 45 deg | 52.43 to 63.63 deg (ss vdd=2.5; ff vdd=1.5) | bias_loop, 6 points |
-| harmonic_rule | at least 2 | 2.13 to 2.963 (ff; ss) | network, 3 points |
-| trip_harmonic | -0.15 to 0.15 dB | -0.0961 to 0.09462 dB (ss; ff) | det_harmonic, 3 points |
-| trip_temperature | -0.15 to 0.15 dB | -0.002659 to 0.02166 dB (tt temp=27; tt temp=-20) | det_temp, 3 points |
-| driver_edges | at most 40 ps | 20.72 to 34.59 ps (ff; ss) | drv_edges, 3 points |
-| driver_edges_p | at most 40 ps | 27.22 to 49.1 ps (ff; ss), not met | drv_edges, 3 points |
+| detector_settling | at most 0.19 dB | 0.027 to 0.163 dB (ff; ss) | openloop, 3 points |
+| noise_budget | at most 280 uV | 209.2 to 242.4 uV (ss; ff) | det_noise, 3 points |
+| noise_trip_share | at most 0.1 dB | 0.0440 to 0.0464 dB (tt; ff) | det_noise, 3 points |
+| unit_gate_bias | at most 1 % | 2.35 % (ss), not met | unit_step, 1 point |
+| gate_bias_step_n | at most 20 mV | 0.45 to 8.62 mV (ff; ss) | bias_step, 3 points |
+| gate_bias_step_p | at most 20 mV | 1.07 to 17.21 mV (ff; ss) | bias_step, 3 points |
+| gate_bias_stability | at least 45 deg | 52.4 to 63.6 deg (ss vdd=2.5; ff vdd=1.5) | bias_loop, 6 points |
+| harmonic_rule | at least 2 | 2.13 to 2.96 (ff; ss) | network, 3 points |
+| trip_harmonic | -0.15 to 0.15 dB | -0.078 to 0.033 dB (ss; ff) | det_harmonic, 3 points |
+| trip_temperature | -0.15 to 0.15 dB | 0.004 to 0.037 dB (tt temp=27; tt temp=85) | det_temp, 3 points |
+| driver_edges | at most 40 ps | 20.7 to 34.6 ps (ff; ss) | drv_edges, 3 points |
+| driver_edges_p | at most 40 ps | 27.2 to 49.1 ps (ff; ss), not met | drv_edges, 3 points |
 | driver_duty | 47 to 53 % | 49.02 to 50.63 % (tt; ff) | drv_edges, 3 points |
 | driver_duty_p | 47 to 53 % | 50.11 to 51.87 % (tt; ff) | drv_edges, 3 points |
-| driver_phase | 175 to 185 deg | 179.9 to 179.9 deg (tt; ss) | drv_edges, 3 points |
-| driver_skew | at most 5 ps | 0.57 to 1.186 ps (ss; ff) | drv_edges, 3 points |
-| supply_ripple | at most 50 mV | 12.64 to 24.2 mV (ss; ff) | openloop, 3 points |
-| level_shifter_rise | at most 3 ns | 0.4934 to 1.12 ns (ff; ss) | ls_flip, 3 points |
-| level_shifter_fall | at most 3 ns | 0.7696 to 1.734 ns (ff; ss) | ls_flip, 3 points |
+| driver_phase | 175 to 185 deg | 179.9 deg at every corner | drv_edges, 3 points |
+| driver_skew | at most 5 ps | 0.57 to 1.19 ps (ss; ff) | drv_edges, 3 points |
+| supply_ripple | at most 50 mV | 11.4 to 23.8 mV (ss; ff) | openloop, 3 points |
+| level_shifter_rise | at most 3 ns | 0.49 to 1.12 ns (ff; ss) | ls_flip, 3 points |
+| level_shifter_fall | at most 3 ns | 0.77 to 1.73 ns (ff; ss) | ls_flip, 3 points |
 | comparator_noise | at most 280 uV | 135.5 to 193.7 uV (ss; ff) | cmp_noise, 3 points |
-| comparator_decision | at most 15 ns | 1.251 to 2.544 ns (ff; ss) | cmp_decide, 3 points |
+| comparator_decision | at most 15 ns | 1.25 to 2.54 ns (ff; ss) | cmp_decide, 3 points |
+| logic_blank_tick | 62 to 63 ns | 62.5 ns (tt) | logic_cosim, 1 point |
 | logic_holdoff | at least 1 | 1 (tt) | logic_cosim, 1 point |
+
+In that run detector_settling and supply_ripple were single rows at every corner. They are now
+split into a row at ss and ff and a row at tt (`detector_settling_typical`,
+`supply_ripple_typical`) that names vdd 2.0, so that the openloop bench runs once at tt rather
+than twice. The limits and figures are the same.
 
 Rows left open, each with its best figure and the attempts behind it, are listed in
 `signoff/pending`, which CI prints; the attempts are in `doc/design_notes.md`. The model, the
@@ -91,6 +100,23 @@ voltage are read at the end of their own holds, as a code that the loop holds re
 reference is the detector voltage at the trip on the line between them plus the offset. The loop
 blanks the tick after each step, so each decision reads the detector 46.9 ns after a step rather
 than 15.6 ns, and a held code is still checked on every tick.
+
+`make trimcheck` (outside CI, its cost does not fit there yet) trims a part, holds the code above
+the trip with the part's IREF and sweeps the store up and down through the trip, so that the
+comparator's flips give the trip power that a held code sees as the store sags. Its runs of this
+tree (schematic) gave:
+
+| part | trip error | flip on the way up, down |
+| --- | --- | --- |
+| tt, sample 1 | -0.016 dB | 11.35, 11.31 dBm |
+| tt, sample 2 | -0.105 dB | 11.28, 11.20 dBm |
+| tt, sample 3 | +0.071 dB | 11.42, 11.42 dBm |
+| ss, nominal | +0.059 dB | 11.34, 11.47 dBm |
+| ff, nominal | +0.004 dB | 11.36, 11.34 dBm |
+
+Every part is within the 0.15 dB that the window allows (the trip is 11.345 dBm). The tt samples
+are those of the loop bench's mismatch rows, whose comparators flip 0.72, -1.41 and -2.40 mV from
+DET. Before this change the same samples held their codes to 0.58 to 0.76 dB below the trip.
 
 ## Commands
 
@@ -117,9 +143,11 @@ Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 PDK under `PDK
 everything that failed is on the pending list.
 
 `.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`, printing
-the time that each took. A run takes about 90 minutes on 8 cores, more than the 60 minutes aimed at:
-the fifteen closed-loop points run in two waves of about 40 minutes, each point a trim table, an
-offset ramp and 780 ns of closed loop on 373 transistors (`doc/design_notes.md`, "Simulation").
+the minutes and CPU-minutes that each took. The run of 0675555 took 58 minutes and 394 CPU-minutes
+on 8 cores. Fifteen closed-loop points make most of it, each a trim table, a run that holds the two
+codes around the trip while IREF ramps, and a closed loop that ends once its code holds, on 373
+transistors (`doc/design_notes.md`, "A loop point's budget"). On a machine with 2 cores the same run
+needs about 200 minutes, more than CI's limit of 120.
 
 ## Layout of the tree
 

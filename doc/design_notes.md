@@ -229,6 +229,25 @@ DET rose by 9 mV during it, and its shifted span then read "below" throughout, s
 the boundary between the two spans. The spans now overlap. The 1.5 mV step puts the flip within
 0.75 mV, about 0.025 dB at the detector's 28 to 30 mV/dB (det_harmonic).
 
+**Where the trip sits in the window.** An up-only loop lands between the trip and the trip plus the
+step that it lands on, so the trip is 12 dBm less half the largest landing step, 12 - 1.31/2 =
+11.345 dBm. With a trip error of 0.15 dB the bottom edge is 11.195 dBm. A decision just after a step
+reads DET low by at most 0.163 dB (detector_settling, ss), so the loop may take one step more than a
+settled reading would, and the top edge is 11.345 + 0.15 + 0.163 + 1.31 = 12.97 dBm. The open-loop
+tables of the .ci/run of 0675555 put their largest steps at 1.25 dB (tt, 2.0 V), 1.20 dB (ss, 1.5 V)
+and 1.26 dB (ff, 2.5 V), each from 000 to 001, and the steps at the trip at 0.97 dB (010 to 011, tt),
+0.69 dB (100 to 101, ss) and 1.18 dB (001 to 010, ff). The closed loop in that run held 11.47 to
+12.38 dBm at the nine corner points and 11.33 to 12.32 dBm over the six mismatch points.
+
+**The trim check now holds.** `make trimcheck` on this tree gave trip errors of -0.016, -0.105 and
++0.071 dB for the three tt samples, +0.059 dB for the ss part and +0.004 dB for the ff part, each the
+mean of the flip on the way up and on the way down (the two differ by up to 0.13 dB at ss, where
+DET lags the sweep most). Its first runs swept VSTORE_PA alone, as the earlier check did. BP is
+set against VSTORE_AUX, so the PMOS switches lost drive as the stage's pin fell, the power fell
+about three times faster than the supply squared, and two of the samples never crossed the trip
+within a 10 % sweep. The check now sweeps both store pins by 14 % about the supply that should give
+the trip, as a sagging store does.
+
 **The loop bench's operating point failed at ss, 2.5 V.** The loop deck starts with PD asserted, and
 there the new selectors left INN floating: BN sits at ground in power-down, so the PMOS that pulls
 INN up to BN has no gate drive. An NMOS from BN, driven by ENSB, now sits beside it. The operating
@@ -445,8 +464,22 @@ the phase of CLK32. At that decision the code is 000, at least 1 dB below the tr
 and supply. The closed loop ends once its code has held over two decisions with the comparator
 asking for no step, or at 111, through a .control loop that pauses ngspice after every CLK32 edge.
 The step is 12 ps, with a 10 ps rerun of any deck that stops on a too-small step, as the loop deck at
-ff, 1.5 V did at 12 ps on power-down release both in a .ci/run of 5ee4032 and in a run of this tree
-(14 ps passed there, and 10 ps ran 11 % slower than 14 ps over those 120 ns).
+ff, 1.5 V did at 12 ps on power-down release in a .ci/run of 5ee4032, in a run of this tree (14 ps
+passed there, and 10 ps ran 11 % slower than 14 ps over those 120 ns) and in the .ci/run of 0675555,
+where the rerun took that point to 687 ns of closed loop at 10 ps. The same three points run again
+in full at 10 ps gave 12.137, 11.900 and 11.844 dBm against 12.153, 11.908 and 11.862 dBm at 12 ps,
+with the same codes, settling times and IREF within 0.01 uA, so the step moves the loop's figures by
+0.008 to 0.018 dB.
+
+The .ci/run of 0675555 in a clean clone took 58 minutes and 394 CPU-minutes on 8 cores (89 minutes
+before). The fifteen loop points finished 46 minutes in, and openloop (three corners and a second
+run at tt for the row that names 2.0 V), unit_step and stress ran after them for another 12 minutes,
+because signoff starts runs in the order of the rows and those rows came late. Their rows now come
+first among the project's rows, and the openloop rows at tt name vdd 2.0 so that one run serves
+them. On a 2-core machine the same work needs about 394 / 2, roughly 200 minutes, against CI's limit
+of 120, so CI on such a machine would not finish. Bringing it within 120 minutes on 2 cores needs
+about 220 CPU-minutes, that is loop points of about 12 CPU-minutes, which the extracted core will
+make harder.
 
 **The core costs about 2 s of CPU per simulated nanosecond.** The lv chain, the selectors and the
 bias buffers doubled the device count of the first cut, and a loop point (trim table, offset ramp
