@@ -32,7 +32,9 @@ at a corner.
        stale DET, stepped once too far and held 13.5 to 14.0 dBm.
      - high
      - Gate bias through at most 50 kohm, bias within 5 % by 200 ns, and a hold-off of 12 ticks in the
-       logic so that the first decision falls about 420 ns after release.
+       logic so that the first decision falls about 420 ns after release. The hold-off is now seven
+       ticks, which still puts the first decision at least 234 ns after release against a bias
+       start-up of at most 219 ns, with the code at 000, at least 1 dB below the trip (L7).
      - loop bench ``t_settle_ns`` at both supply ends and every corner, startup bench, and the
        hold-off checks of ``tests/rtl/gigtune_pcl_tb.sv`` and ``benches/logic_cosim.sp`` (row
        ``logic_holdoff``)

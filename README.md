@@ -30,7 +30,7 @@ efficiency figure, because the patch makes the 1.2 V rail from the store.
 
 Every figure below comes from the schematic (hand-written SPICE with kit junction areas and
 estimated wire loads, no layout yet). They are the figures of one `.ci/run` of commit 0675555 in a
-clean clone on 8 cores, which took 58 minutes and 394 CPU-minutes. The commit after it changes
+clean clone on 8 cores, which took 58 minutes and 394 CPU-minutes. The commits after it change
 only documents, the pending list, the exit status of `make macro` and the order and split of the
 openloop rows of `signoff/gigtune.toml`. Each figure is the worst over the corners, supplies and mismatch samples
 that its row names, so a result gives the least and the greatest value with the point of each.
