@@ -220,8 +220,8 @@ planned change (decisions on settled readings, a cheaper loop point) and worked 
        extracted core, the model bench and the flow are added.
      - high
      - A loop point costs about 23 CPU-minutes (design notes, "A loop point's budget"), and
-       ``.ci/run`` prints the minutes and CPU-minutes of each configuration. The run of 0675555
-       took 58 minutes and 394 CPU-minutes on 8 cores. A 2-core machine would need about 200
+       ``.ci/run`` prints the minutes and CPU-minutes of each configuration. The run of f4c475c
+       took 43 minutes and 300 CPU-minutes on 8 cores. A 2-core machine would need about 150
        minutes.
      - ``.ci/run``'s printed times
    * - L3

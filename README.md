@@ -29,10 +29,9 @@ efficiency figure, because the patch makes the 1.2 V rail from the store.
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE with kit junction areas and
-estimated wire loads, no layout yet). They are the figures of one `.ci/run` of commit 0675555 in a
-clean clone on 8 cores, which took 58 minutes and 394 CPU-minutes. The commits after it change
-only documents, the pending list, the exit status of `make macro` and the order and split of the
-openloop rows of `signoff/gigtune.toml`. Each figure is the worst over the corners, supplies and mismatch samples
+estimated wire loads, no layout yet). They are the figures of one `.ci/run` of commit f4c475c in a
+clean clone on 8 cores, which took 43 minutes and 300 CPU-minutes. The commits after it change only
+documents. Each figure is the worst over the corners, supplies and mismatch samples
 that its row names, so a result gives the least and the greatest value with the point of each.
 Closed-loop points trim the part at 2.0 V and 27 C, then run the whole macro from power-down
 release. Stretch rows are printed and gate nothing.
@@ -83,10 +82,8 @@ release. Stretch rows are printed and gate nothing.
 | logic_blank_tick | 62 to 63 ns | 62.5 ns (tt) | logic_cosim, 1 point |
 | logic_holdoff | at least 1 | 1 (tt) | logic_cosim, 1 point |
 
-In that run detector_settling and supply_ripple were single rows at every corner. They are now
-split into a row at ss and ff and a row at tt (`detector_settling_typical`,
-`supply_ripple_typical`) that names vdd 2.0, so that the openloop bench runs once at tt rather
-than twice. The limits and figures are the same.
+The openloop rows at tt (`detector_settling_typical` 0.086 dB and `supply_ripple_typical` 15.5 mV)
+name vdd 2.0, as open_loop_range does, so that one run at tt serves all three.
 
 Rows left open, each with its best figure and the attempts behind it, are listed in
 `signoff/pending`, which CI prints; the attempts are in `doc/design_notes.md`. The model, the
@@ -143,11 +140,11 @@ Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 PDK under `PDK
 everything that failed is on the pending list.
 
 `.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`, printing
-the minutes and CPU-minutes that each took. The run of 0675555 took 58 minutes and 394 CPU-minutes
+the minutes and CPU-minutes that each took. The run of f4c475c took 43 minutes and 300 CPU-minutes
 on 8 cores. Fifteen closed-loop points make most of it, each a trim table, a run that holds the two
 codes around the trip while IREF ramps, and a closed loop that ends once its code holds, on 373
 transistors (`doc/design_notes.md`, "A loop point's budget"). On a machine with 2 cores the same run
-needs about 200 minutes, more than CI's limit of 120.
+needs about 150 minutes, more than CI's limit of 120.
 
 ## Layout of the tree
 

@@ -472,14 +472,16 @@ with the same codes, settling times and IREF within 0.01 uA, so the step moves t
 0.008 to 0.018 dB.
 
 The .ci/run of 0675555 in a clean clone took 58 minutes and 394 CPU-minutes on 8 cores (89 minutes
-before). The fifteen loop points finished 46 minutes in, and openloop (three corners and a second
-run at tt for the row that names 2.0 V), unit_step and stress ran after them for another 12 minutes,
-because signoff starts runs in the order of the rows and those rows came late. Their rows now come
-first among the project's rows, and the openloop rows at tt name vdd 2.0 so that one run serves
-them. On a 2-core machine the same work needs about 394 / 2, roughly 200 minutes, against CI's limit
-of 120, so CI on such a machine would not finish. Bringing it within 120 minutes on 2 cores needs
-about 220 CPU-minutes, that is loop points of about 12 CPU-minutes, which the extracted core will
-make harder.
+before), with runs outside CI at the lowest priority beside it. The fifteen loop points finished 46
+minutes in, and openloop (three corners and a second run at tt for the row that names 2.0 V),
+unit_step and stress ran after them for another 12 minutes, because signoff starts runs in the
+order of the rows and those rows came late. Their rows now come first among the project's rows,
+and the openloop rows at tt name vdd 2.0 so that one run serves them. The .ci/run of f4c475c in a
+clean clone, with nothing beside it, then took 43 minutes and 300 CPU-minutes with the same
+figures. On a 2-core machine the same work needs about 300 / 2, roughly 150 minutes, against CI's
+limit of 120, so CI on such a machine would not finish. Bringing it within 120 minutes on 2 cores
+needs about 220 CPU-minutes, that is loop points of about 14 CPU-minutes, which the extracted core
+will make harder.
 
 **The core costs about 2 s of CPU per simulated nanosecond.** The lv chain, the selectors and the
 bias buffers doubled the device count of the first cut, and a loop point (trim table, offset ramp
