@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 include rtl/Makefile.inc
 
-.PHONY: all setup macro test signoff bench crossed trimcheck clean
+.PHONY: all setup macro test signoff bench crossed trimcheck layout netlists pictures clean
 
 all: rtl
 
@@ -42,6 +42,25 @@ crossed: setup rtl
 trimcheck: setup rtl
 	signoff sim -j 3 benches/offline.toml trimcheck --corner tt --out build/trimcheck
 	signoff sim -j 2 benches/offline.toml trimcheck --corner ss,ff --samples 0 --out build/trimcheck_corners
+
+# The drawn blocks: each Magic script writes its GDS into build/layout
+LAYOUT_CELLS := gigtune_pa gigtune_bank
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl layout/magic.sh layout/finish_gds.py
+	sh layout/magic.sh $*
+
+# Capacitance-only extraction of the drawn blocks, each switch's fingers merged into one device as
+# the schematic draws it. Every finger of a switch sits on the same nets, so only the kit model's
+# gate resistance, which it counts once a device, differs from Magic's netlist finger by finger.
+netlists: $(LAYOUT_CELLS:%=build/merged/%.spice)
+build/merged/%.spice: build/layout/%.gds spice/%.spice signoff/%.toml gigtune/extracted.py
+	signoff extract -D extracted_netlist= --out build/signoff/extract_$* signoff/$*.toml $*
+	@mkdir -p build/merged
+	$(PYTHON) -m gigtune.extracted build/extracted/$*.spice $@
+
+# The layout pictures of the README and the datasheet
+pictures: layout
+	$${PYTHON_EXE:-python3} layout/pictures.py $(LAYOUT_CELLS)
 
 clean: clean-rtl
 	rm -rf build spec

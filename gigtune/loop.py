@@ -333,30 +333,19 @@ class Ramp:
         self.below = reads_below(waves, decide, corner.vdig)
 
 
-def bracket(power_dbm, target):
-    """The two codes around the target power in a table whose power rises with the code."""
-    power_dbm = np.asarray(power_dbm, dtype=float)
-    if np.any(np.diff(power_dbm) <= 0):
-        raise measure.MeasureError("power does not rise with the code, so the table cannot be read")
-    if not power_dbm[0] <= target <= power_dbm[-1]:
-        raise measure.MeasureError(f"target {target} dBm lies outside the table {power_dbm[0]:.2f}..{power_dbm[-1]:.2f} dBm")
-    upper = min(max(int(np.searchsorted(power_dbm, target)), 1), power_dbm.size - 1)
-    return upper - 1, upper
-
-
 class Trim:
     """A part's production trim at 2.0 V and 27 C: its table, the held bracket, the comparator's offset and IREF."""
 
-    def __init__(self, corner, includes, progress=print):
-        progress(f"trim table: {table_ns():.0f} ns at 2.0 V and 27 C")
+    def __init__(self, corner, includes, progress=lambda text, length_ns: print(text)):
+        progress(f"trim table: {table_ns():.0f} ns at 2.0 V and 27 C", table_ns())
         self.power_dbm, self.detector, self.references = trim_table(corner, includes)
         for index, (level, volts) in enumerate(zip(self.power_dbm, self.detector)):
             print(f"trim code {index:03b}: {level:6.2f} dBm  det {volts:.4f} V")
         sys.stdout.flush()
-        codes = bracket(self.power_dbm, TRIP_DBM)
+        codes = measure.bracket(self.power_dbm, TRIP_DBM)
         self.above = codes[1]
 
-        progress(f"held codes and offset ramp: {ramp_ns():.0f} ns at codes {codes[0]:03b} and {codes[1]:03b}")
+        progress(f"held codes and offset ramp: {ramp_ns():.0f} ns at codes {codes[0]:03b} and {codes[1]:03b}", ramp_ns())
         centre = self.detector[self.above] + RAMP_CENTRE_V
         span = (-RAMP_SPAN_V / 2, RAMP_SPAN_V / 2)
         for attempt in range(RAMP_RETRIES + 1):
@@ -451,10 +440,10 @@ class Progress:
         self.left_ns = table_ns() + ramp_ns() + RELEASE_NS + LOOP_MAX_NS
         self.phase = 0
 
-    def __call__(self, text):
+    def __call__(self, text, length_ns):
         self.phase += 1
         print(f"phase {self.phase} of 3, {text}; about {self.left_ns:.0f} ns of simulation left", flush=True)
-        self.left_ns -= float(re.match(r"[^:]*: (\d+)", text)[1])
+        self.left_ns -= length_ns
 
 
 def main():
@@ -467,7 +456,8 @@ def main():
     references = trim.references
     typical_ref = references[0] + (IREF_TYPICAL - IREF_LOW) * (references[1] - references[0]) / (IREF_HIGH - IREF_LOW)
     _, pretrim = measure.settle_code(trim.power_dbm, trim.detector, typical_ref - trim.offset)
-    progress(f"closed loop: {RELEASE_NS + LOOP_MAX_NS} ns at most, at {corner.vdd:g} V and {corner.temp:g} C")
+    progress(f"closed loop: {RELEASE_NS + LOOP_MAX_NS} ns at most, at {corner.vdd:g} V and {corner.temp:g} C",
+             RELEASE_NS + LOOP_MAX_NS)
     figures, track = closed_loop(corner, includes, trim.iref)
     figures |= {"pretrim_dbm": pretrim, "iref_ua": trim.iref * 1e6, "det_trip_v": trim.det_trip,
                 "cmp_offset_mv": trim.offset * 1e3, "range_trim_db": float(trim.power_dbm[-1] - trim.power_dbm[0])}

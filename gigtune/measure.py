@@ -202,3 +202,86 @@ def flip_point(levels, decisions):
         raise MeasureError(f"the decision changes {changes.size} times along the ramp, not once")
     after = changes[0] + 1
     return 0.5 * (levels[after - 1] + levels[after])
+
+
+def bracket(power_dbm, target):
+    """The two codes around the target power in a table whose power rises with the code."""
+    power_dbm = np.asarray(power_dbm, dtype=float)
+    if np.any(np.diff(power_dbm) <= 0):
+        raise MeasureError("power does not rise with the code, so the table cannot be read")
+    if not power_dbm[0] <= target <= power_dbm[-1]:
+        raise MeasureError(f"target {target} dBm lies outside the table {power_dbm[0]:.2f}..{power_dbm[-1]:.2f} dBm")
+    upper = min(max(int(np.searchsorted(power_dbm, target)), 1), power_dbm.size - 1)
+    return upper - 1, upper
+
+
+def binary_law(capacitance):
+    """Fit of a binary bank to C(code) = C(0) + code * LSB, with the LSB from the end codes.
+
+    capacitance holds C for codes 0 to 2**n - 1 in order. Returns (lsb, law error, step error),
+    the errors in LSB: the largest distance of a code from its line, and the largest distance of
+    one code's step from one LSB.
+    """
+    capacitance = np.asarray(capacitance, dtype=float)
+    if capacitance.ndim != 1 or capacitance.size < 2 or capacitance.size & (capacitance.size - 1):
+        raise MeasureError(f"a binary bank needs 2**n codes, not {capacitance.size}")
+    if not np.all(np.isfinite(capacitance)):
+        raise MeasureError("a capacitance is nan or inf")
+    top = capacitance.size - 1
+    lsb = (capacitance[-1] - capacitance[0]) / top
+    if lsb <= 0:
+        raise MeasureError("the top code has no more capacitance than code 0")
+    codes = np.arange(capacitance.size)
+    law = np.max(np.abs(capacitance - capacitance[0] - codes * lsb)) / lsb
+    step = np.max(np.abs(np.diff(capacitance) - lsb)) / lsb
+    return lsb, law, step
+
+
+def bank_figures(found, sides=("p", "n"), codes=8):
+    """Law figures of a two-sided bank from the printed capacitances cap_<side>_ff_<code>.
+
+    Returns the worst law and step errors of both sides in LSB, the largest P-N difference at any
+    code in LSB of the mean side, and each side's LSB and code 0 in fF.
+    """
+    table = {}
+    for side in sides:
+        try:
+            table[side] = [found[f"cap_{side}_ff_{code}"] for code in range(codes)]
+        except KeyError as error:
+            raise MeasureError(f"no capacitance {error} in the bench's output") from None
+    figures = {}
+    lsbs = []
+    for side, values in table.items():
+        lsb, law, step = binary_law(values)
+        lsbs.append(lsb)
+        figures[f"lsb_{side}_ff"] = lsb
+        figures[f"c000_{side}_ff"] = values[0]
+        figures["law_err_lsb"] = max(figures.get("law_err_lsb", 0.0), law)
+        figures["step_err_lsb"] = max(figures.get("step_err_lsb", 0.0), step)
+    if len(sides) == 2:
+        difference = np.abs(np.subtract(*(table[side] for side in sides)))
+        figures["pn_mismatch_lsb"] = float(np.max(difference) / np.mean(lsbs))
+    return figures
+
+
+def _bank_post(log):
+    import re
+
+    text = open(log).read()
+    found = {name.lower(): float(number) for name, number in
+             re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", text)}
+    for name, value in bank_figures(found).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    import os
+    import sys
+
+    # post of the bank bench: python3 -m gigtune.measure bank [run.log], by default in $SIGNOFF_DIR
+    if len(sys.argv) not in (2, 3) or sys.argv[1] != "bank":
+        sys.exit("usage: python3 -m gigtune.measure bank [LOG]")
+    try:
+        _bank_post(sys.argv[2] if len(sys.argv) == 3 else os.path.join(os.environ["SIGNOFF_DIR"], "run.log"))
+    except (OSError, KeyError, MeasureError) as error:
+        sys.exit(f"bank law: {error}")

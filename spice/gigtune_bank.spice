@@ -10,78 +10,72 @@ XRMN OUT_N MID MID rhigh w=0.5u l=16u b=0   ; about 50 kohm
 XCM MID VSS cap_cmim w=20u l=20u   ; 0.6 pF
 
 * fixed capacitor, P side
-XCFP OUT_P PRI_P cap_cmim w=25.69u l=25.69u   ; C_F 0.99 pF
+XCFP OUT_P PRI_P cap_cmim w=9.66u l=9.66u m=7   ; C_F 0.99 pF, seven unit MIMs so C_F tracks C_u
 XRFP OUT_P PRI_P MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, primary mean
 
 * unit 0, P side, 0.14 pF
 XM0PN X0P GN0P VSS VSS sg13_hv_nmos w=114.3u l=0.45u ng=25   ; 48.1 ohm at ss, 85 C
 XM0PP X0P GP0P VSTORE VSTORE sg13_hv_pmos w=300.0u l=0.40u ng=67   ; 58.7 ohm at ss, 85 C
 XC0PN DN0_P GN0P cap_cmim w=24.98u l=24.98u   ; 0.94 pF, 6.5 x gate
-XC0PP DP0_P GP0P cap_cmim w=34.58u l=34.58u   ; 1.79 pF, 6.5 x gate
+XC0PP DP0_P GP0P cap_cmim w=17.29u l=17.29u m=4   ; 1.79 pF, 6.5 x gate, 2 x 2 tiles
 XR0PN GN0P NL0 VSS rppd w=1.00u l=6.31u b=0   ; 1667 ohm, 1.8 ns
 XR0PP GP0P PL0 VSS rppd w=1.00u l=3.29u b=0   ; 870 ohm, 1.8 ns
-XCU0P PRI_P X0P cap_cmim w=9.66u l=9.66u   ; C_u x 1
+XCU0P PRI_P X0P cap_cmim w=9.66u l=9.66u   ; C_u x 1, the unit MIM (0.14 pF)
 XRU0P X0P OUT_P MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
-XCWX0P X0P VSS cparasitic c=10f   ; 50 um plate strap
 
 * unit 1, P side, 0.28 pF
 XM1PN X1P GN1P VSS VSS sg13_hv_nmos w=228.6u l=0.45u ng=51   ; 24.1 ohm at ss, 85 C
 XM1PP X1P GP1P VSTORE VSTORE sg13_hv_pmos w=600.0u l=0.40u ng=133   ; 29.3 ohm at ss, 85 C
-XC1PN DN1_P GN1P cap_cmim w=35.33u l=35.33u   ; 1.87 pF, 6.5 x gate
-XC1PP DP1_P GP1P cap_cmim w=48.91u l=48.91u   ; 3.59 pF, 6.5 x gate
+XC1PN DN1_P GN1P cap_cmim w=17.665u l=17.665u m=4   ; 1.87 pF, 6.5 x gate, 2 x 2 tiles
+XC1PP DP1_P GP1P cap_cmim w=24.455u l=24.455u m=4   ; 3.59 pF, 6.5 x gate, 2 x 2 tiles
 XR1PN GN1P NL1 VSS rppd w=1.00u l=3.16u b=0   ; 833 ohm, 1.8 ns
 XR1PP GP1P PL1 VSS rppd w=1.21u l=2.00u b=0   ; 435 ohm, 1.8 ns
-XCU1P PRI_P X1P cap_cmim w=13.66u l=13.66u   ; C_u x 2
+XCU1P PRI_P X1P cap_cmim w=9.66u l=9.66u m=2   ; C_u x 2, two unit MIMs
 XRU1P X1P OUT_P MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
-XCWX1P X1P VSS cparasitic c=20f   ; 100 um plate strap
 
 * unit 2, P side, 0.56 pF
 XM2PN X2P GN2P VSS VSS sg13_hv_nmos w=457.1u l=0.45u ng=102   ; 12.0 ohm at ss, 85 C
 XM2PP X2P GP2P VSTORE VSTORE sg13_hv_pmos w=1200.0u l=0.40u ng=267   ; 14.7 ohm at ss, 85 C
-XC2PN DN2_P GN2P cap_cmim w=49.96u l=49.96u   ; 3.74 pF, 6.5 x gate
-XC2PP DP2_P GP2P cap_cmim w=69.17u l=69.17u   ; 7.18 pF, 6.5 x gate
+XC2PN DN2_P GN2P cap_cmim w=24.98u l=24.98u m=4   ; 3.74 pF, 6.5 x gate, 2 x 2 tiles
+XC2PP DP2_P GP2P cap_cmim w=23.055u l=23.055u m=9   ; 7.18 pF, 6.5 x gate, 3 x 3 tiles
 XR2PN GN2P NL2 VSS rppd w=1.27u l=2.00u b=0   ; 417 ohm, 1.8 ns
 XR2PP GP2P PL2 VSS rppd w=2.43u l=2.00u b=0   ; 217 ohm, 1.8 ns
-XCU2P PRI_P X2P cap_cmim w=19.32u l=19.32u   ; C_u x 4
+XCU2P PRI_P X2P cap_cmim w=9.66u l=9.66u m=4   ; C_u x 4, four unit MIMs
 XRU2P X2P OUT_P MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
-XCWX2P X2P VSS cparasitic c=40f   ; 200 um plate strap
 
 * fixed capacitor, N side
-XCFN OUT_N PRI_N cap_cmim w=25.69u l=25.69u   ; C_F 0.99 pF
+XCFN OUT_N PRI_N cap_cmim w=9.66u l=9.66u m=7   ; C_F 0.99 pF, seven unit MIMs so C_F tracks C_u
 XRFN OUT_N PRI_N MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, primary mean
 
 * unit 0, N side, 0.14 pF
 XM0NN X0N GN0N VSS VSS sg13_hv_nmos w=114.3u l=0.45u ng=25   ; 48.1 ohm at ss, 85 C
 XM0NP X0N GP0N VSTORE VSTORE sg13_hv_pmos w=300.0u l=0.40u ng=67   ; 58.7 ohm at ss, 85 C
 XC0NN DN0_N GN0N cap_cmim w=24.98u l=24.98u   ; 0.94 pF, 6.5 x gate
-XC0NP DP0_N GP0N cap_cmim w=34.58u l=34.58u   ; 1.79 pF, 6.5 x gate
+XC0NP DP0_N GP0N cap_cmim w=17.29u l=17.29u m=4   ; 1.79 pF, 6.5 x gate, 2 x 2 tiles
 XR0NN GN0N NL0 VSS rppd w=1.00u l=6.31u b=0   ; 1667 ohm, 1.8 ns
 XR0NP GP0N PL0 VSS rppd w=1.00u l=3.29u b=0   ; 870 ohm, 1.8 ns
-XCU0N PRI_N X0N cap_cmim w=9.66u l=9.66u   ; C_u x 1
+XCU0N PRI_N X0N cap_cmim w=9.66u l=9.66u   ; C_u x 1, the unit MIM (0.14 pF)
 XRU0N X0N OUT_N MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
-XCWX0N X0N VSS cparasitic c=10f   ; 50 um plate strap
 
 * unit 1, N side, 0.28 pF
 XM1NN X1N GN1N VSS VSS sg13_hv_nmos w=228.6u l=0.45u ng=51   ; 24.1 ohm at ss, 85 C
 XM1NP X1N GP1N VSTORE VSTORE sg13_hv_pmos w=600.0u l=0.40u ng=133   ; 29.3 ohm at ss, 85 C
-XC1NN DN1_N GN1N cap_cmim w=35.33u l=35.33u   ; 1.87 pF, 6.5 x gate
-XC1NP DP1_N GP1N cap_cmim w=48.91u l=48.91u   ; 3.59 pF, 6.5 x gate
+XC1NN DN1_N GN1N cap_cmim w=17.665u l=17.665u m=4   ; 1.87 pF, 6.5 x gate, 2 x 2 tiles
+XC1NP DP1_N GP1N cap_cmim w=24.455u l=24.455u m=4   ; 3.59 pF, 6.5 x gate, 2 x 2 tiles
 XR1NN GN1N NL1 VSS rppd w=1.00u l=3.16u b=0   ; 833 ohm, 1.8 ns
 XR1NP GP1N PL1 VSS rppd w=1.21u l=2.00u b=0   ; 435 ohm, 1.8 ns
-XCU1N PRI_N X1N cap_cmim w=13.66u l=13.66u   ; C_u x 2
+XCU1N PRI_N X1N cap_cmim w=9.66u l=9.66u m=2   ; C_u x 2, two unit MIMs
 XRU1N X1N OUT_N MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
-XCWX1N X1N VSS cparasitic c=20f   ; 100 um plate strap
 
 * unit 2, N side, 0.56 pF
 XM2NN X2N GN2N VSS VSS sg13_hv_nmos w=457.1u l=0.45u ng=102   ; 12.0 ohm at ss, 85 C
 XM2NP X2N GP2N VSTORE VSTORE sg13_hv_pmos w=1200.0u l=0.40u ng=267   ; 14.7 ohm at ss, 85 C
-XC2NN DN2_N GN2N cap_cmim w=49.96u l=49.96u   ; 3.74 pF, 6.5 x gate
-XC2NP DP2_N GP2N cap_cmim w=69.17u l=69.17u   ; 7.18 pF, 6.5 x gate
+XC2NN DN2_N GN2N cap_cmim w=24.98u l=24.98u m=4   ; 3.74 pF, 6.5 x gate, 2 x 2 tiles
+XC2NP DP2_N GP2N cap_cmim w=23.055u l=23.055u m=9   ; 7.18 pF, 6.5 x gate, 3 x 3 tiles
 XR2NN GN2N NL2 VSS rppd w=1.27u l=2.00u b=0   ; 417 ohm, 1.8 ns
 XR2NP GP2N PL2 VSS rppd w=2.43u l=2.00u b=0   ; 217 ohm, 1.8 ns
-XCU2N PRI_N X2N cap_cmim w=19.32u l=19.32u   ; C_u x 4
+XCU2N PRI_N X2N cap_cmim w=9.66u l=9.66u m=4   ; C_u x 4, four unit MIMs
 XRU2N X2N OUT_N MID rhigh w=0.5u l=16u b=0   ; about 50 kohm, floating plate mean
-XCWX2N X2N VSS cparasitic c=40f   ; 200 um plate strap
 
 * unit 0 bias line selectors
 * Selectors scale with the unit's line charge, 0.15, 0.3 and 0.6 of the fixed segment's.
@@ -136,7 +130,4 @@ XSI2PE INP2 ENS2 BP VSTORE sg13_hv_pmos w=2.4u l=0.40u ng=1
 XS2PA PL2 INP2 BP VSS sg13_lv_nmos w=120.0u l=0.13u ng=30   ; 10 ohm
 XS2PO PL2 ENS2 VSTORE VSTORE sg13_hv_pmos w=4.8u l=0.40u ng=1
 
-* wiring
-XCWP PRI_P VSS cparasitic c=40f   ; 200 um to the primary pad
-XCWN PRI_N VSS cparasitic c=40f   ; 200 um to the primary pad
 .ends gigtune_bank

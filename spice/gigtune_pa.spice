@@ -6,16 +6,16 @@
 * current peak.
 XMFPN OUT_P GNFP VSS VSS sg13_hv_nmos w=800.0u l=0.45u ng=178   ; 6.9 ohm at ss, 85 C
 XMFPP OUT_P GPFP VSTORE VSTORE sg13_hv_pmos w=2100.0u l=0.40u ng=467   ; 8.4 ohm at ss, 85 C
-XCFPN DNF_P GNFP cap_cmim w=66.09u l=66.09u   ; 6.55 pF, 6.5 x gate
-XCFPP DPF_P GPFP cap_cmim w=91.50u l=91.50u   ; 12.56 pF, 6.5 x gate
+XCFPN DNF_P GNFP cap_cmim w=22.03u l=22.03u m=9   ; 6.55 pF, 6.5 x gate, 3 x 3 tiles (the kit's MIM generator stops at 30 um)
+XCFPP DPF_P GPFP cap_cmim w=22.875u l=22.875u m=16   ; 12.56 pF, 6.5 x gate, 4 x 4 tiles
 XRFPN GNFP NLF VSS rppd w=2.22u l=2.00u b=0   ; 238 ohm, 1.8 ns
 XRFPP GPFP PLF VSS rppd w=4.25u l=2.00u b=0   ; 124 ohm, 1.8 ns
 
 * switches and gate coupling, N side
 XMFNN OUT_N GNFN VSS VSS sg13_hv_nmos w=800.0u l=0.45u ng=178   ; 6.9 ohm at ss, 85 C
 XMFNP OUT_N GPFN VSTORE VSTORE sg13_hv_pmos w=2100.0u l=0.40u ng=467   ; 8.4 ohm at ss, 85 C
-XCFNN DNF_N GNFN cap_cmim w=66.09u l=66.09u   ; 6.55 pF, 6.5 x gate
-XCFNP DPF_N GPFN cap_cmim w=91.50u l=91.50u   ; 12.56 pF, 6.5 x gate
+XCFNN DNF_N GNFN cap_cmim w=22.03u l=22.03u m=9   ; 6.55 pF, 6.5 x gate, 3 x 3 tiles
+XCFNP DPF_N GPFN cap_cmim w=22.875u l=22.875u m=16   ; 12.56 pF, 6.5 x gate, 4 x 4 tiles
 XRFNN GNFN NLF VSS rppd w=2.22u l=2.00u b=0   ; 238 ohm, 1.8 ns
 XRFNP GPFN PLF VSS rppd w=4.25u l=2.00u b=0   ; 124 ohm, 1.8 ns
 
@@ -37,9 +37,4 @@ XSIFPE INPF ENS BP VSTORE sg13_hv_pmos w=4.0u l=0.40u ng=1
 XSFPA PLF INPF BP VSS sg13_lv_nmos w=80.0u l=0.13u ng=20   ; 15 ohm
 XSFPO PLF ENS VSTORE VSTORE sg13_hv_pmos w=8.0u l=0.40u ng=2
 
-* wiring
-XCW1 OUT_P VSS cparasitic c=30f   ; 150 um strap to C_F
-XCW2 OUT_N VSS cparasitic c=30f   ; 150 um strap to C_F
-XCW3 NLF VSS cparasitic c=20f
-XCW4 PLF VSS cparasitic c=20f
 .ends gigtune_pa

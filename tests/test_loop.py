@@ -94,20 +94,6 @@ def test_loop_deck_stops_once_the_code_holds(tmp_path):
     assert f"tran {loop.STEP} 1.02e-06" in deck
 
 
-def test_bracket_finds_the_codes_around_the_trip():
-    table = [7.4, 8.5, 9.6, 10.7, 11.8, 12.9, 13.6, 14.0]
-    assert loop.bracket(table, 11.35) == (3, 4)
-    assert loop.bracket(table, 7.4) == (0, 1)
-    assert loop.bracket(table, 14.0) == (6, 7)
-
-
-def test_bracket_refuses_a_falling_table_and_an_unreached_trip():
-    with pytest.raises(loop.measure.MeasureError):
-        loop.bracket([7.4, 8.5, 8.4, 10.7, 11.8, 12.9, 13.6, 14.0], 11.35)
-    with pytest.raises(loop.measure.MeasureError):
-        loop.bracket([7.4, 8.5, 9.6, 10.0, 10.2, 10.5, 10.8, 11.0], 11.35)
-
-
 def test_stepped_code_goes_from_the_lower_to_the_upper_code():
     text = loop.stepped_code(3, 4, 64e-9)
     assert "ven0 en0_s 0 pwl(0 {vrail} 6.4e-08 {vrail} 6.41e-08 0)" in text
@@ -140,8 +126,8 @@ def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
 def test_progress_counts_down_the_simulated_time(capsys):
     progress = loop.Progress()
     total = loop.table_ns() + loop.ramp_ns() + loop.RELEASE_NS + loop.LOOP_MAX_NS
-    progress(f"trim table: {loop.table_ns():.0f} ns at 2.0 V")
-    progress("closed loop: 100 ns at most")
+    progress(f"trim table: {loop.table_ns():.0f} ns at 2.0 V", loop.table_ns())
+    progress("closed loop: 100 ns at most", 100)
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("phase 1 of 3, trim table") and lines[0].endswith(f"{total:.0f} ns of simulation left")
     assert lines[1].endswith(f"{total - loop.table_ns():.0f} ns of simulation left")

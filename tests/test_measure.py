@@ -201,3 +201,91 @@ def test_line_level_refuses_far_targets_and_garbled_points():
         measure.line_level((11.0, 0.40), (12.0, 0.44), 12.5)
     with pytest.raises(measure.MeasureError):
         measure.line_level((11.0, float("nan")), (12.0, 0.44), 11.5)
+
+
+def test_bracket_finds_the_codes_around_the_trip():
+    table = [7.4, 8.5, 9.6, 10.7, 11.8, 12.9, 13.6, 14.0]
+    assert measure.bracket(table, 11.35) == (3, 4)
+    assert measure.bracket(table, 7.4) == (0, 1)
+    assert measure.bracket(table, 14.0) == (6, 7)
+
+
+def test_bracket_refuses_a_falling_table_and_an_unreached_trip():
+    with pytest.raises(MeasureError):
+        measure.bracket([7.4, 8.5, 8.4, 10.7, 11.8, 12.9, 13.6, 14.0], 11.35)
+    with pytest.raises(MeasureError):
+        measure.bracket([7.4, 8.5, 9.6, 10.0, 10.2, 10.5, 10.8, 11.0], 11.35)
+
+
+# capacitor bank law
+
+import subprocess
+import sys
+from pathlib import Path
+
+
+def test_binary_law_of_an_exact_bank():
+    lsb, law, step = measure.binary_law(1000 + 140 * np.arange(8))
+    assert lsb == pytest.approx(140)
+    assert law == pytest.approx(0, abs=1e-12)
+    assert step == pytest.approx(0, abs=1e-12)
+
+
+def test_binary_law_sees_one_code_off_its_line():
+    capacitance = 1000 + 100 * np.arange(8.0)
+    capacitance[3] += 20
+    lsb, law, step = measure.binary_law(capacitance)
+    assert lsb == pytest.approx(100)
+    assert law == pytest.approx(0.2)
+    assert step == pytest.approx(0.2)
+
+
+def test_binary_law_takes_the_lsb_from_the_end_codes():
+    capacitance = 1000 + 100 * np.arange(8.0)
+    capacitance[7] += 70
+    lsb, law, _ = measure.binary_law(capacitance)
+    assert lsb == pytest.approx(110)
+    assert law == pytest.approx(6 * 10 / 110)
+
+
+def test_binary_law_refuses_a_falling_or_odd_bank():
+    with pytest.raises(MeasureError):
+        measure.binary_law(1000 - 100 * np.arange(8))
+    with pytest.raises(MeasureError):
+        measure.binary_law(1000 + 100 * np.arange(6))
+    with pytest.raises(MeasureError):
+        measure.binary_law([1000, np.nan, 1200, 1300])
+
+
+def test_bank_figures_of_both_sides():
+    found = {f"cap_{side}_ff_{code}": 1000 + 100 * code for side in "pn" for code in range(8)}
+    found["cap_n_ff_5"] += 50
+    figures = measure.bank_figures(found)
+    assert figures["law_err_lsb"] == pytest.approx(0.5)
+    assert figures["step_err_lsb"] == pytest.approx(0.5)
+    assert figures["pn_mismatch_lsb"] == pytest.approx(0.5)
+    assert figures["lsb_p_ff"] == pytest.approx(100)
+    assert figures["c000_n_ff"] == pytest.approx(1000)
+
+
+def test_bank_figures_need_every_code():
+    found = {f"cap_{side}_ff_{code}": 1000 + 100 * code for side in "pn" for code in range(8)}
+    del found["cap_p_ff_4"]
+    with pytest.raises(MeasureError):
+        measure.bank_figures(found)
+
+
+def test_bank_post_reads_the_run_log():
+    log = Path(__file__).parent / "cases" / "bank_run.txt"
+    done = subprocess.run([sys.executable, "-m", "gigtune.measure", "bank", str(log)],
+                          cwd=Path(__file__).parent.parent, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["law_err_lsb"]) == pytest.approx(0.2)
+    assert float(figures["pn_mismatch_lsb"]) == pytest.approx(0.2)
+
+
+def test_bank_post_fails_without_its_log(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "gigtune.measure", "bank", str(tmp_path / "run.log")],
+                          cwd=Path(__file__).parent.parent, capture_output=True, text=True)
+    assert done.returncode != 0
