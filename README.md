@@ -129,12 +129,15 @@ against time from power-down release), passes when the typical closed-loop row i
 when a simulation fails. `make signoff` runs the sign-off
 configuration `signoff/gigtune.toml` at every corner, `make bench BENCH=openloop CORNER=ss` runs one
 bench at one corner, and `make crossed` and `make trimcheck` make the runs outside CI that the
-design notes record.
+design notes record. `make layout` draws the stage and the bank into `build/layout`, `make netlists`
+extracts them and merges each switch's fingers, and `make pictures` redraws the layout pictures
+below from the GDS.
 
 ## Tools
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with Icarus), Icarus Verilog,
-Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2 PDK under `PDK_ROOT`, and the
+Magic with the kit's device generators, Python 3 with numpy, scipy, pytest, matplotlib and the
+klayout module, the IHP SG13G2 PDK under `PDK_ROOT`, and the
 `signoff` command, which judges every bench against the specification's limits. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -152,8 +155,9 @@ needs about 150 minutes, more than CI's limit of 120.
 | --- | --- |
 | `spice/` | one subcircuit a file: the leaf blocks and the parents `gigtune_tmn`, `gigtune_core`, `gigtune` |
 | `rtl/` | `gigtune_pcl.sv`, the power-control loop |
+| `layout/` | the Magic scripts of `gigtune_pa` and `gigtune_bank`, the GDS finishing step, the picture script |
 | `benches/` | ngspice decks, the transformer model `gigtune_xfmr.spice`, the configuration of the runs outside CI |
-| `gigtune/` | Python: waveform measurements and the command benches (loop, stress, trimcheck) |
+| `gigtune/` | Python: waveform measurements, the command benches (loop, stress, trimcheck) and the finger merge of extracted netlists |
 | `tests/` | pytest, the Icarus bench of the logic, planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, layout pictures |

@@ -1,8 +1,9 @@
 # Design notes
 
 Each entry is a failure met while building the macro, with its cause and what was done. Figures
-come from the schematic (hand-written SPICE, pre-layout) and name their bench and corner. Runs of
-single benches were made with `signoff sim` (or `make bench`), and those outside CI with
+name their bench and corner, and come from the schematic (hand-written SPICE, pre-layout) unless
+they say "extracted", which means the drawn stage and bank extracted with the other blocks still
+schematic. Runs of single benches were made with `signoff sim` (or `make bench`), and those outside CI with
 `make crossed` and `make trimcheck`.
 
 ## The first cut's hv driver
@@ -321,6 +322,80 @@ that cut the chain's pre-drivers and finals by 20 to 50 % saved at most 20 % of 
 a switch with less gate charge per ohm (an lv device under an hv cascode), a drive that recovers
 the gate charge, or a smaller always-on fixed segment. The row stays open with these three attempts
 and is taken up again once the drawn core and the model stand.
+
+## Layout
+
+gigtune_pa and gigtune_bank are drawn by one Magic script each (layout/gigtune_pa.tcl and
+layout/gigtune_bank.tcl) from the kit's device generators, with their sizes in a table at the top
+of the script. `make layout` writes the GDS into build/layout, and `make netlists` extracts it
+(capacitance only) and merges each switch's fingers into one device. Every configuration simulates
+that merged netlist: the macro's rows in signoff/gigtune.toml, and each block's own row in
+signoff/gigtune_pa.toml and signoff/gigtune_bank.toml, which run DRC (the kit's KLayout deck), LVS
+and the extraction check as well.
+
+| block | size | drawn devices | after merging |
+| --- | --- | --- | --- |
+| gigtune_pa | 485.3 x 138.8 um (67,375 um²) | 1,352 MOS fingers, 50 MIM tiles, 4 rppd | 14 MOS |
+| gigtune_bank | 410.5 x 305.3 um (125,310 um²) | 1,427 MOS fingers, 125 MIM tiles (44 dummies), 12 rppd, 10 rhigh | 48 MOS |
+
+The stage's switches are nine rows each (20 NMOS fingers of 4.44 um, 52 PMOS fingers of 4.49 um a
+row), and both switches of a side get the same three straps (rail, OUT, rail) over the same
+height, so N and P see the same wiring resistance. Each side of the bank is one array of unit MIMs,
+two rows of seven with C_F and the binary units interleaved about the centre, inside a ring of
+shorted dummies. P and N are mirror images in both blocks, and the bank's extracted P and N
+parasitics agree to 0.1 fF on every net. The schematics were changed to draw what the layout holds:
+every MIM is a tile of at most 30 um a side with m (the kit's generator stops there), C_F is seven
+unit MIMs so that it tracks C_u, and the estimated wire loads of both blocks are gone.
+
+**The merged netlist is not the same as Magic's netlist finger by finger.** Every finger of a switch
+sits on the same nets, so summing widths, fingers and junction areas keeps the devices and every
+wiring capacitor. The kit's PSP model, though, adds its gate resistance offset (RGO, 35 ohm for the
+hv NMOS and 15 ohm for the hv PMOS) once a device, so the finger-by-finger netlist divides it by the
+finger count. On the first-cut stage the block bench gave 12.41 dBm finger by finger against 11.92
+dBm merged at ss (DC currents within 0.003 %), and took 6 minutes against 12 seconds. The merged
+netlist keeps the schematic's single device and its gate resistance, which is the pessimistic side:
+the drawn stage has nine generator rows a switch, each with its own gate strap.
+
+**The first-cut bank cost 0.9 dB of tuning range.** With both blocks extracted, the open-loop range
+at tt, 2.0 V fell from 6.64 dB (schematic, openloop) to 5.78 dB, against 6 dB. Code 000 rose from
+8.51 to 9.95 dBm. A disabled unit's C_u sits in series with the capacitance of its floating plate
+X_i, which raises C(000), and the plates carried 180, 323 and 595 fF of wiring for units 0, 1 and 2
+(schematic estimate 10, 20 and 40 fF), mostly from Metal2 to Metal4 drain straps beside the source
+straps and TopMetal2 supply buses over them. Two trials on the extracted netlist showed the levers:
+halving every wiring capacitor on the plates gave 6.18 dB, and C_F of six units gave 6.69 dB but a
+largest step of 1.43 dB, which the window cannot take (its top edge needs the largest step under
+1.32 dB). The bank's source straps are now a thin Metal2 strip with a via stack only at their
+trunks, the drain straps sit midway between source and gate straps, and the supply buses are opened
+over every drain trunk. The plates now carry 118, 199 and 355 fF, and the range is 6.05 dB (openloop,
+tt, 2.0 V, both blocks extracted). Most of what is left is the generator's own finger-level coupling:
+unit 2's switch rows alone hold 240 fF of it. The margin is thin, and the next lever is a switch
+drawn with less drain metal per finger.
+
+**The stage's outputs carried 681 fF of wiring each** (schematic estimate 30 fF), 379 fF of it to
+VSTORE, which the stage charges every half period. The generator's full-length Metal2 on every
+finger put source and drain Metal2 side by side. Each finger now has Metal2 and vias only on the
+half next to its own bus, the gate contacts sit on the source side, and Metal4 lies only where a
+strap lands on its buses. OUT carries 415 fF, of which about 309 fF belongs to the generator's
+switch rows themselves, and the stage row rose from 11.92 to 12.08 dBm at ss.
+
+**make netlists handed back its own output.** With `extracted` set in a block's configuration,
+`signoff extract` returns that file rather than extracting again, so after a layout change the
+merged netlist was rebuilt from its previous copy and every row simulated the old wiring, while DRC
+and LVS judged the new layout. The configurations now take the path from a [vars] entry, which
+`make netlists` clears for its extraction.
+
+**A Tcl error left the old GDS in place.** magic.sh checked only that the raw GDS existed, and a
+script that stopped on an error kept the previous one. magic.sh now removes it first.
+
+**Magic's via cuts sat inside the painted area by only 5 nm** (contact cuts by none), which broke
+the metal enclosure rules at via stacks and TopMetal1 landings. Both scripts paint the metal over
+the whole region and the cut area shrunk to the enclosure rule (0.06 um for Via1 to Via4, 0.33 um
+for TopVia1, 0.07 um for contacts). A TopVia1 landing under about 1.3 um gets no cut at all. With
+the generator's own gate vias (`viagate`) a multi-finger device's gate Metal2 came 0.105 um from its
+source and drain stripes (M2.b), so the stage draws its own gate vias. Magic also writes rppd and
+rhigh without EXTBlock and rhigh without nSD. layout/finish_gds.py adds both on the resistor's poly
+plus 0.18 um, which is the resistor's own pSD, so an rhigh must be drawn without the generator's
+guard ring.
 
 ## Crossed corners
 
