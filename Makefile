@@ -20,26 +20,26 @@ build/.setup: requirements.txt
 # The whole macro at typical: trim, then the closed loop from power-down release.
 # signoff sim also prints the stretch rows, which may miss; the job passes when the typical
 # closed-loop row is met and fails when any simulation fails.
-macro: setup rtl
+macro: setup rtl netlists
 	sh benches/macro.sh $(CONFIG)
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl netlists
 	signoff run $(CONFIG)
 
 # One sign-off bench at one corner (every supply and sample of its rows), e.g. make bench BENCH=openloop CORNER=ss
-bench: setup rtl
+bench: setup rtl netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Each block's shortest bench once at the crossings of the ranges, outside CI
-crossed: setup rtl
+crossed: setup rtl netlists
 	sh benches/crossed.sh
 
 # Trip error of trimmed parts (three mismatch samples at tt, one part at ss and ff), with the
 # comparator's offset, outside CI
-trimcheck: setup rtl
+trimcheck: setup rtl netlists
 	signoff sim -j 3 benches/offline.toml trimcheck --corner tt --out build/trimcheck
 	signoff sim -j 2 benches/offline.toml trimcheck --corner ss,ff --samples 0 --out build/trimcheck_corners
 

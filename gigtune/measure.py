@@ -1,4 +1,8 @@
-"""Figures taken from simulated waveforms: power, harmonics, settling, stress and the trim."""
+"""Figures taken from simulated waveforms: power, harmonics, settling, stress, the trim and the bank law."""
+
+import os
+import re
+import sys
 
 import numpy as np
 
@@ -265,8 +269,6 @@ def bank_figures(found, sides=("p", "n"), codes=8):
 
 
 def _bank_post(log):
-    import re
-
     text = open(log).read()
     found = {name.lower(): float(number) for name, number in
              re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", text)}
@@ -275,9 +277,6 @@ def _bank_post(log):
 
 
 if __name__ == "__main__":
-    import os
-    import sys
-
     # post of the bank bench: python3 -m gigtune.measure bank [run.log], by default in $SIGNOFF_DIR
     if len(sys.argv) not in (2, 3) or sys.argv[1] != "bank":
         sys.exit("usage: python3 -m gigtune.measure bank [LOG]")

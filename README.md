@@ -22,67 +22,82 @@ runs at 131 ps a stage at tt and 167 ps at ss, 85 C, against the carrier's 204 p
 the first cut's hv chain gave no output at 1.5 V at any corner. The lv chain drives each hv switch
 gate through its own MIM, and the gate is biased from the store side (BN one hv NMOS V_GS plus
 about 0.3 V above ground, BP likewise below the store), so the gate swing no longer shrinks with
-the store. Its NMOS drive lines rise in 34.6 ps at ss, and the closed loop holds 11.47 to 12.38 dBm
-from 1.5 to 2.5 V at every corner, and 11.33 to 12.32 dBm over the mismatch samples. The rail's current is counted at the store voltage in every
+the store. Its NMOS drive lines rise in 34.6 ps at ss, and with the stage and bank drawn and extracted the
+closed loop holds 11.56 to 12.51 dBm from 1.5 to 2.5 V at every corner, and 11.87 to 12.48 dBm over
+the mismatch samples. The rail's current is counted at the store voltage in every
 efficiency figure, because the patch makes the 1.2 V rail from the store.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with kit junction areas and
-estimated wire loads, no layout yet). They are the figures of one `.ci/run` of commit f4c475c in a
-clean clone on 8 cores, which took 43 minutes and 300 CPU-minutes. The commits after it change only
-documents. Each figure is the worst over the corners, supplies and mismatch samples
-that its row names, so a result gives the least and the greatest value with the point of each.
-Closed-loop points trim the part at 2.0 V and 27 C, then run the whole macro from power-down
-release. Stretch rows are printed and gate nothing.
+The figures below come from one `.ci/run` of commit 12b735f in a clean clone on 8 cores, which took
+34 minutes and 224 CPU-minutes. The drawn stage and bank enter every row as their extraction
+(Magic, capacitance only, each switch's fingers merged), and every other block is its schematic
+(hand-written SPICE with kit junction areas and estimated wire loads). The schematic column gives
+the figure before the layout, from the `.ci/run` of commit f4c475c, where it moved; "same" means
+that the row's bench holds neither drawn block, so it did not change. Each figure is the worst over
+the corners, supplies and mismatch samples that its row names, so a result gives the least and the
+greatest value with the point of each. Closed-loop points trim the part at 2.0 V and 27 C, then run
+the whole macro from power-down release. Stretch rows are printed and gate nothing.
 
-| row | limit | result | bench and points |
-| --- | --- | --- | --- |
-| function_typical | 11 to 13 dBm | 12.15 dBm (tt vdd=2.0) | loop, 1 point |
-| function_corners | at least 1 | 1 at every point | loop, 9 points |
-| closed_loop_power | 11 to 13 dBm | 11.47 to 12.38 dBm (ff vdd=2.0; tt vdd=2.5) | loop, 9 points |
-| closed_loop_power_mismatch | 11 to 13 dBm | 11.33 to 12.32 dBm (tt vdd=2.5 sample 2; tt vdd=2.5 sample 3) | loop, 6 points |
-| pretrim_power (stretch) | 11 to 13 dBm | 10.65 to 13.55 dBm (ff vdd=2.0; ss vdd=2.0), not met | loop, 3 points |
-| open_loop_range | at least 6 dB | 6.44 dB (tt vdd=2.0) | openloop, 1 point |
-| efficiency_low_store | at least 15 % | 7.42 to 10.36 % (ff vdd=1.5; ss vdd=1.5), not met | loop, 3 points |
-| settle_time | at most 1000 ns | 313.5 to 558.4 ns (tt vdd=2.5; ff vdd=1.5) | loop, 6 points |
-| powerdown_current | at most 1 uA | 0.0922 uA (ff) | pdown, 1 point |
-| aux_current | at most 500 uA | 290.2 uA (tt) | current, 1 point |
-| device_stress | at most 3.6 V | 3.435 V (ff) | stress, 1 point |
-| efficiency_typical (stretch) | at least 25 % | 7.52 % (tt vdd=2.0), not met | loop, 1 point |
-| closed_loop_power_tight (stretch) | 11.5 to 12.5 dBm | 12.08 to 12.38 dBm (tt vdd=1.5; tt vdd=2.5) | loop, 3 points |
-| bias_startup | at most 300 ns | 110.6 to 218.9 ns (ff vdd=2.5; ss vdd=1.5) | startup, 6 points |
-| model_agreement | at most 0.5 dB | no bench yet | model |
-| logic_bench | at most 0 | no figure yet, the bench around the model is not built | logic |
-| logic_reset | at most 0 | 0 (tt) | logic, 1 point |
-| flow_violations | at most 0 | no bench yet | flow |
-| flow_slack_slow | at least 0 ns | no bench yet | flow |
-| flow_slack_fast | at least 0 ns | no bench yet | flow |
-| detector_settling | at most 0.19 dB | 0.027 to 0.163 dB (ff; ss) | openloop, 3 points |
-| noise_budget | at most 280 uV | 209.2 to 242.4 uV (ss; ff) | det_noise, 3 points |
-| noise_trip_share | at most 0.1 dB | 0.0440 to 0.0464 dB (tt; ff) | det_noise, 3 points |
-| unit_gate_bias | at most 1 % | 2.35 % (ss), not met | unit_step, 1 point |
-| gate_bias_step_n | at most 20 mV | 0.45 to 8.62 mV (ff; ss) | bias_step, 3 points |
-| gate_bias_step_p | at most 20 mV | 1.07 to 17.21 mV (ff; ss) | bias_step, 3 points |
-| gate_bias_stability | at least 45 deg | 52.4 to 63.6 deg (ss vdd=2.5; ff vdd=1.5) | bias_loop, 6 points |
-| harmonic_rule | at least 2 | 2.13 to 2.96 (ff; ss) | network, 3 points |
-| trip_harmonic | -0.15 to 0.15 dB | -0.078 to 0.033 dB (ss; ff) | det_harmonic, 3 points |
-| trip_temperature | -0.15 to 0.15 dB | 0.004 to 0.037 dB (tt temp=27; tt temp=85) | det_temp, 3 points |
-| driver_edges | at most 40 ps | 20.7 to 34.6 ps (ff; ss) | drv_edges, 3 points |
-| driver_edges_p | at most 40 ps | 27.2 to 49.1 ps (ff; ss), not met | drv_edges, 3 points |
-| driver_duty | 47 to 53 % | 49.02 to 50.63 % (tt; ff) | drv_edges, 3 points |
-| driver_duty_p | 47 to 53 % | 50.11 to 51.87 % (tt; ff) | drv_edges, 3 points |
-| driver_phase | 175 to 185 deg | 179.9 deg at every corner | drv_edges, 3 points |
-| driver_skew | at most 5 ps | 0.57 to 1.19 ps (ss; ff) | drv_edges, 3 points |
-| supply_ripple | at most 50 mV | 11.4 to 23.8 mV (ss; ff) | openloop, 3 points |
-| level_shifter_rise | at most 3 ns | 0.49 to 1.12 ns (ff; ss) | ls_flip, 3 points |
-| level_shifter_fall | at most 3 ns | 0.77 to 1.73 ns (ff; ss) | ls_flip, 3 points |
-| comparator_noise | at most 280 uV | 135.5 to 193.7 uV (ss; ff) | cmp_noise, 3 points |
-| comparator_decision | at most 15 ns | 1.25 to 2.54 ns (ff; ss) | cmp_decide, 3 points |
-| logic_blank_tick | 62 to 63 ns | 62.5 ns (tt) | logic_cosim, 1 point |
-| logic_holdoff | at least 1 | 1 (tt) | logic_cosim, 1 point |
+| row | limit | extracted stage and bank (12b735f) | schematic (f4c475c) | bench and points |
+| --- | --- | --- | --- | --- |
+| function_typical | 11 to 13 dBm | 12.26 dBm (tt vdd=2.0) | 12.15 dBm | loop, 1 point |
+| function_corners | at least 1 | 1 at every point | 1 at every point | loop, 9 points |
+| closed_loop_power | 11 to 13 dBm | 11.56 to 12.51 dBm (ff vdd=2.0; tt vdd=2.5) | 11.47 to 12.38 dBm | loop, 9 points |
+| closed_loop_power_mismatch | 11 to 13 dBm | 11.87 to 12.48 dBm (tt vdd=1.5 sample 1; tt vdd=2.5 sample 2) | 11.33 to 12.32 dBm | loop, 6 points |
+| pretrim_power (stretch) | 11 to 13 dBm | 10.62 to 14.01 dBm (ff vdd=2.0; ss vdd=2.0), not met | 10.65 to 13.55 dBm, not met | loop, 3 points |
+| open_loop_range | at least 6 dB | 6.05 dB (tt vdd=2.0) | 6.44 dB | openloop, 1 point |
+| efficiency_low_store | at least 15 % | 8.19 to 11.72 % (ff vdd=1.5; ss vdd=1.5), not met | 7.42 to 10.36 %, not met | loop, 3 points |
+| settle_time | at most 1000 ns | 63.7 to 504.5 ns (tt vdd=2.5; ss vdd=1.5) | 313.5 to 558.4 ns | loop, 6 points |
+| powerdown_current | at most 1 uA | 0.0926 uA (ff) | 0.0922 uA | pdown, 1 point |
+| aux_current | at most 500 uA | 291.4 uA (tt) | 290.2 uA | current, 1 point |
+| device_stress | at most 3.6 V | 3.196 V (ff) | 3.435 V | stress, 1 point |
+| efficiency_typical (stretch) | at least 25 % | 8.54 % (tt vdd=2.0), not met | 7.52 %, not met | loop, 1 point |
+| closed_loop_power_tight (stretch) | 11.5 to 12.5 dBm | 12.10 to 12.51 dBm (tt vdd=1.5; tt vdd=2.5), not met | 12.08 to 12.38 dBm | loop, 3 points |
+| bias_startup | at most 300 ns | 110.6 to 218.9 ns (ff vdd=2.5; ss vdd=1.5) | same | startup, 6 points |
+| model_agreement | at most 0.5 dB | no bench yet | | model |
+| logic_bench | at most 0 | no figure yet, the bench around the model is not built | | logic |
+| logic_reset | at most 0 | 0 (tt) | same | logic, 1 point |
+| flow_violations | at most 0 | no bench yet | | flow |
+| flow_slack_slow | at least 0 ns | no bench yet | | flow |
+| flow_slack_fast | at least 0 ns | no bench yet | | flow |
+| detector_settling | at most 0.19 dB | 0.001 to 0.087 dB (ff; ss) | 0.027 to 0.163 dB | openloop, 2 points |
+| noise_budget | at most 280 uV | 209.2 to 242.4 uV (ss; ff) | same | det_noise, 3 points |
+| noise_trip_share | at most 0.1 dB | 0.0440 to 0.0464 dB (tt; ff) | same | det_noise, 3 points |
+| unit_gate_bias | at most 1 % | 1.56 % (ss), not met | 2.35 %, not met | unit_step, 1 point |
+| gate_bias_step_n | at most 20 mV | 0.45 to 8.62 mV (ff; ss) | same | bias_step, 3 points |
+| gate_bias_step_p | at most 20 mV | 1.07 to 17.21 mV (ff; ss) | same | bias_step, 3 points |
+| gate_bias_stability | at least 45 deg | 52.4 to 63.6 deg (ss vdd=2.5; ff vdd=1.5) | same | bias_loop, 6 points |
+| harmonic_rule | at least 2 | 2.59 to 3.45 (ff; ss) | 2.13 to 2.96 | network, 3 points |
+| trip_harmonic | -0.15 to 0.15 dB | -0.078 to 0.033 dB (ss; ff) | same | det_harmonic, 3 points |
+| trip_temperature | -0.15 to 0.15 dB | 0.004 to 0.037 dB (tt temp=27; tt temp=85) | same | det_temp, 3 points |
+| driver_edges | at most 40 ps | 20.7 to 34.6 ps (ff; ss) | same | drv_edges, 3 points |
+| driver_edges_p | at most 40 ps | 27.2 to 49.1 ps (ff; ss), not met | same | drv_edges, 3 points |
+| driver_duty | 47 to 53 % | 49.02 to 50.63 % (tt; ff) | same | drv_edges, 3 points |
+| driver_duty_p | 47 to 53 % | 50.11 to 51.87 % (tt; ff) | same | drv_edges, 3 points |
+| driver_phase | 175 to 185 deg | 179.9 deg at every corner | same | drv_edges, 3 points |
+| driver_skew | at most 5 ps | 0.57 to 1.19 ps (ss; ff) | same | drv_edges, 3 points |
+| supply_ripple | at most 50 mV | 10.9 to 25.5 mV (ss; ff) | 11.4 to 23.8 mV | openloop, 2 points |
+| level_shifter_rise | at most 3 ns | 0.49 to 1.12 ns (ff; ss) | same | ls_flip, 3 points |
+| level_shifter_fall | at most 3 ns | 0.77 to 1.73 ns (ff; ss) | same | ls_flip, 3 points |
+| comparator_noise | at most 280 uV | 135.5 to 193.7 uV (ss; ff) | same | cmp_noise, 3 points |
+| comparator_decision | at most 15 ns | 1.25 to 2.54 ns (ff; ss) | same | cmp_decide, 3 points |
+| logic_blank_tick | 62 to 63 ns | 62.5 ns (tt) | same | logic_cosim, 1 point |
+| logic_holdoff | at least 1 | 1 (tt) | same | logic_cosim, 1 point |
 
-The openloop rows at tt (`detector_settling_typical` 0.086 dB and `supply_ripple_typical` 15.5 mV)
+The drawn blocks' own configurations judge one figure that each block sets alone, on its extraction,
+and both end in SIGNOFF PASS with DRC, LVS and the extraction check:
+
+| configuration and row | limit | extracted (12b735f) | schematic | bench |
+| --- | --- | --- | --- | --- |
+| gigtune_pa, stage_power (fundamental into C_F and twice the primary's impedance, 1.5 V store) | at least 11.1 dBm | 12.08 to 12.53 dBm (ss; ff) | 11.61 to 12.23 dBm | pa, 3 points |
+| gigtune_bank, bank_steps (largest code step of the series capacitance off one LSB) | at most 0.14 LSB | 0.080 to 0.094 LSB (ff; ss) | 0.092 to 0.117 LSB | bank, 3 points |
+
+The schematic figures of the two block rows come from `signoff sim --schematic` of the same
+benches on this tree. The bank bench also prints the law error (each code against C(000) plus code
+times one LSB), 0.114 to 0.121 LSB, and the P-N mismatch, 0.
+
+The openloop rows at tt (`detector_settling_typical` 0.016 dB and `supply_ripple_typical` 15.3 mV)
 name vdd 2.0, as open_loop_range does, so that one run at tt serves all three.
 
 Rows left open, each with its best figure and the attempts behind it, are listed in
@@ -101,19 +116,35 @@ than 15.6 ns, and a held code is still checked on every tick.
 `make trimcheck` (outside CI, its cost does not fit there yet) trims a part, holds the code above
 the trip with the part's IREF and sweeps the store up and down through the trip, so that the
 comparator's flips give the trip power that a held code sees as the store sags. Its runs of this
-tree (schematic) gave:
+tree with the stage and bank extracted gave, beside its runs of commit 0675555 on the schematic:
 
-| part | trip error | flip on the way up, down |
-| --- | --- | --- |
-| tt, sample 1 | -0.016 dB | 11.35, 11.31 dBm |
-| tt, sample 2 | -0.105 dB | 11.28, 11.20 dBm |
-| tt, sample 3 | +0.071 dB | 11.42, 11.42 dBm |
-| ss, nominal | +0.059 dB | 11.34, 11.47 dBm |
-| ff, nominal | +0.004 dB | 11.36, 11.34 dBm |
+| part | trip error, extracted | flip on the way up, down | trip error, schematic |
+| --- | --- | --- | --- |
+| tt, sample 1 | -0.011 dB | 11.34, 11.33 dBm | -0.016 dB |
+| tt, sample 2 | -0.072 dB | 11.29, 11.26 dBm | -0.105 dB |
+| tt, sample 3 | +0.097 dB | 11.44, 11.44 dBm | +0.071 dB |
+| tt, nominal | +0.023 dB | 11.37, 11.37 dBm | -0.023 dB |
+| ss, nominal | +0.021 dB | 11.32, 11.41 dBm | +0.059 dB |
+| ff, nominal | +0.015 dB | 11.37, 11.35 dBm | +0.004 dB |
 
 Every part is within the 0.15 dB that the window allows (the trip is 11.345 dBm). The tt samples
-are those of the loop bench's mismatch rows, whose comparators flip 0.72, -1.41 and -2.40 mV from
-DET. Before this change the same samples held their codes to 0.58 to 0.76 dB below the trip.
+are those of the loop bench's mismatch rows, whose comparators flip 1.04, -2.58 and 3.23 mV from
+DET at the extracted trip's code. Before the loop decided on settled readings, the same samples held
+their codes 0.58 to 0.76 dB below the trip (schematic).
+
+## Layout
+
+The output stage and the capacitor bank are drawn by one Magic script each from the kit's device
+generators. The stage (485 x 139 um) has the P side's gate MIMs, NMOS and PMOS switches on the left
+and the N side mirrored on the right, with OUT leaving on the top edge and the drive lines entering
+on the bottom. The bank (411 x 305 um) holds two mirrored arrays of unit MIMs at the bottom, each
+with C_F and the binary units interleaved inside a ring of dummies, the unit switches and shared
+bias selectors above them, and the gate MIMs at the top. The design notes give the floorplans and
+what the extraction moved.
+
+![gigtune_pa](doc/gigtune_pa.png)
+
+![gigtune_bank](doc/gigtune_bank.png)
 
 ## Commands
 
@@ -122,7 +153,8 @@ make macro     # the whole macro at typical: trim at 2.0 V and 27 C, then the cl
 make test      # measurement and logic tests (pytest, Icarus)
 ```
 
-Both install the Python packages of `requirements.txt` first. `make macro` prints each phase of the
+Both install the Python packages of `requirements.txt` first, and `make macro` draws and extracts
+the stage and the bank before it simulates. It prints each phase of the
 loop bench as it starts (trim table, held codes with the offset ramp, closed loop) with the
 simulated time left, ends with the bench's figures and `build/macro_wakeup.png` (load power and code
 against time from power-down release), passes when the typical closed-loop row is met and fails
@@ -131,7 +163,7 @@ configuration `signoff/gigtune.toml` at every corner, `make bench BENCH=openloop
 bench at one corner, and `make crossed` and `make trimcheck` make the runs outside CI that the
 design notes record. `make layout` draws the stage and the bank into `build/layout`, `make netlists`
 extracts them and merges each switch's fingers, and `make pictures` redraws the layout pictures
-below from the GDS.
+from the GDS.
 
 ## Tools
 
@@ -142,12 +174,14 @@ klayout module, the IHP SG13G2 PDK under `PDK_ROOT`, and the
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-`.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`, printing
-the minutes and CPU-minutes that each took. The run of f4c475c took 43 minutes and 300 CPU-minutes
-on 8 cores. Fifteen closed-loop points make most of it, each a trim table, a run that holds the two
-codes around the trip while IREF ramps, and a closed loop that ends once its code holds, on 373
-transistors (`doc/design_notes.md`, "A loop point's budget"). On a machine with 2 cores the same run
-needs about 150 minutes, more than CI's limit of 120.
+`.ci/run` runs `make test`, draws and extracts the stage and the bank (`make layout netlists`), and
+then runs `signoff run` on every configuration in `signoff/` (the macro, `gigtune_bank` and
+`gigtune_pa`), printing the minutes and CPU-minutes that each took. The run of 12b735f took 34
+minutes and 224 CPU-minutes on 8 cores, of which the macro's configuration took 33 minutes and 222
+CPU-minutes and the rest under a minute each. Fifteen closed-loop points make most of it, each a
+trim table, a run that holds the two codes around the trip while IREF ramps, and a closed loop that
+ends once its code holds (`doc/design_notes.md`, "A loop point's budget"). On a machine with 2
+cores the same run needs about 224 / 2, roughly 115 minutes, which is close to CI's limit of 120.
 
 ## Layout of the tree
 

@@ -397,6 +397,30 @@ rhigh without EXTBlock and rhigh without nSD. layout/finish_gds.py adds both on 
 plus 0.18 um, which is the resistor's own pSD, so an rhigh must be drawn without the generator's
 guard ring.
 
+**What the extraction moved.** The .ci/run of 12b735f (extracted stage and bank) against the
+.ci/run of f4c475c (schematic), for the rows that moved by more than 0.2 dB or 5 %:
+
+| row | schematic | extracted | why |
+| --- | --- | --- | --- |
+| open_loop_range | 6.44 dB | 6.05 dB | the plates' wiring raises C(000), above |
+| closed_loop_power_mismatch, lowest | 11.33 dBm | 11.87 dBm | sample 2 at 2.5 V, the lowest before, holds code 001 in both runs, and that code now gives 1.15 dB more |
+| efficiency_low_store | 7.42 to 10.36 % | 8.19 to 11.72 % | one code lower at 1.5 V (tt and ss 101 to 100, ff 110 to 101), so fewer unit segments are driven |
+| settle_time, shortest | 313.5 ns | 63.7 ns | at tt, 2.5 V code 000 now gives about 11.8 dBm, inside the window from the bias cell's start |
+| device_stress | 3.435 V | 3.196 V | the worst pair is still PRI_P across unit 0's MIM; the cause of the drop was not isolated |
+| harmonic_rule | 2.13 to 2.96 | 2.59 to 3.45 | a larger C(000) brings code 000 nearer resonance, so its |Z(f0)| falls |
+| unit_gate_bias | 2.35 % | 1.56 % | not isolated |
+| detector_settling, ss | 0.163 dB | 0.087 dB | not isolated |
+| supply_ripple, ff | 23.8 mV | 25.5 mV | not isolated |
+| stage_power (block row, ss) | 11.61 dBm | 12.08 dBm | extracted devices carry pre_layout=0, which takes the kit model's own allowance for layout (longer gate overlap, fringe capacitance) off the gates, and the extraction adds less than that |
+
+Thirteen of the fifteen loop points locked one code lower than on the schematic, and the other two
+(sample 2 at 1.5 and at 2.5 V) kept theirs, because each code gives more power, most at the low
+codes: at tt, 2.0 V code 000 gives 9.86 dBm against 8.51 dBm, code 001 11.14 against 9.78 dBm and
+code 111 15.91 against 15.14 dBm (openloop, extracted in the .ci/run of 12b735f, schematic in a run
+of this tree before the layout). `make trimcheck` on the extracted blocks gave trip errors of -0.072 to
++0.097 dB over the three tt samples and +0.015 to +0.023 dB at the nominal tt, ss and ff parts,
+against ±0.15 dB.
+
 ## Crossed corners
 
 `make crossed` ran each block's shortest bench at ss, 85 C, 1.5 V; ff, 85 C, 1.5 V; ff, -20 C, 2.5 V;
@@ -557,6 +581,14 @@ figures. On a 2-core machine the same work needs about 300 / 2, roughly 150 minu
 limit of 120, so CI on such a machine would not finish. Bringing it within 120 minutes on 2 cores
 needs about 220 CPU-minutes, that is loop points of about 14 CPU-minutes, which the extracted core
 will make harder.
+
+The .ci/run of 12b735f, with the stage and bank extracted, took 34 minutes and 224 CPU-minutes on 8
+cores, of which the layout, its extraction and the two blocks' own configurations took under a
+minute. The merged netlists keep the schematic's device count (14 and 48 MOS) and add 112 and 476
+wiring capacitors, and the loop points ended sooner, because they lock one code lower and
+the closed loop stops two ticks after its last step. On 2 cores that is about 115 minutes, inside
+CI's limit of 120 with little to spare, so the model bench and the flow must come with cheaper
+loop points.
 
 **The core costs about 2 s of CPU per simulated nanosecond.** The lv chain, the selectors and the
 bias buffers doubled the device count of the first cut, and a loop point (trim table, offset ramp
