@@ -1,9 +1,5 @@
 """Figures taken from simulated waveforms: power, harmonics, settling, stress, the trim and the bank law."""
 
-import os
-import re
-import sys
-
 import numpy as np
 
 
@@ -266,21 +262,3 @@ def bank_figures(found, sides=("p", "n"), codes=8):
         difference = np.abs(np.subtract(*(table[side] for side in sides)))
         figures["pn_mismatch_lsb"] = float(np.max(difference) / np.mean(lsbs))
     return figures
-
-
-def _bank_post(log):
-    text = open(log).read()
-    found = {name.lower(): float(number) for name, number in
-             re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", text)}
-    for name, value in bank_figures(found).items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    # post of the bank bench: python3 -m gigtune.measure bank [run.log], by default in $SIGNOFF_DIR
-    if len(sys.argv) not in (2, 3) or sys.argv[1] != "bank":
-        sys.exit("usage: python3 -m gigtune.measure bank [LOG]")
-    try:
-        _bank_post(sys.argv[2] if len(sys.argv) == 3 else os.path.join(os.environ["SIGNOFF_DIR"], "run.log"))
-    except (OSError, KeyError, MeasureError) as error:
-        sys.exit(f"bank law: {error}")

@@ -217,12 +217,6 @@ def test_bracket_refuses_a_falling_table_and_an_unreached_trip():
         measure.bracket([7.4, 8.5, 9.6, 10.0, 10.2, 10.5, 10.8, 11.0], 11.35)
 
 
-# capacitor bank law
-
-import subprocess
-import sys
-from pathlib import Path
-
 
 def test_binary_law_of_an_exact_bank():
     lsb, law, step = measure.binary_law(1000 + 140 * np.arange(8))
@@ -273,19 +267,3 @@ def test_bank_figures_need_every_code():
     del found["cap_p_ff_4"]
     with pytest.raises(MeasureError):
         measure.bank_figures(found)
-
-
-def test_bank_post_reads_the_run_log():
-    log = Path(__file__).parent / "cases" / "bank_run.txt"
-    done = subprocess.run([sys.executable, "-m", "gigtune.measure", "bank", str(log)],
-                          cwd=Path(__file__).parent.parent, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(figures["law_err_lsb"]) == pytest.approx(0.2)
-    assert float(figures["pn_mismatch_lsb"]) == pytest.approx(0.2)
-
-
-def test_bank_post_fails_without_its_log(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "gigtune.measure", "bank", str(tmp_path / "run.log")],
-                          cwd=Path(__file__).parent.parent, capture_output=True, text=True)
-    assert done.returncode != 0
