@@ -191,7 +191,7 @@ cores the same run needs about 224 / 2, roughly 115 minutes, which is close to C
 | `rtl/` | `gigtune_pcl.sv`, the power-control loop |
 | `layout/` | the Magic scripts of `gigtune_pa` and `gigtune_bank`, the GDS finishing step, the picture script |
 | `benches/` | ngspice decks, the transformer model `gigtune_xfmr.spice`, the configuration of the runs outside CI |
-| `gigtune/` | Python: waveform measurements, the command benches (loop, stress, trimcheck) and the finger merge of extracted netlists |
+| `gigtune/` | Python: waveform measurements, the command benches (loop, stress, trimcheck), the bank bench's post and the finger merge of extracted netlists |
 | `tests/` | pytest, the Icarus bench of the logic, planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, layout pictures |
