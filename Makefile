@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 include rtl/Makefile.inc
 
-.PHONY: all setup macro test signoff bench crossed trimcheck layout netlists pictures clean
+.PHONY: all setup macro test signoff bench crossed trimcheck layout netlists pictures flow outside clean
 
 all: rtl
 
@@ -43,6 +43,11 @@ trimcheck: setup rtl netlists
 	signoff sim -j 3 benches/offline.toml trimcheck --corner tt --out build/trimcheck
 	signoff sim -j 2 benches/offline.toml trimcheck --corner ss,ff --samples 0 --out build/trimcheck_corners
 
+# Store current with the carrier stopped and with the 1.2 V rails absent, and the carrier restart,
+# at tt, ss and ff, outside CI
+outside: setup netlists
+	signoff sim -j 3 benches/offline.toml outside --corner tt,ss,ff --samples 0 --out build/outside
+
 # The drawn blocks: each Magic script writes its GDS into build/layout
 LAYOUT_CELLS := gigtune_pa gigtune_bank
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -61,6 +66,10 @@ build/merged/%.spice: build/layout/%.gds spice/%.spice signoff/%.toml gigtune/ex
 # The layout pictures of the README and the datasheet
 pictures: layout
 	$${PYTHON_EXE:-python3} layout/pictures.py $(LAYOUT_CELLS)
+
+# The control logic through the kit's stock flow, timed at its slow and fast corners
+flow:
+	sh flow/run.sh build/flow
 
 clean: clean-rtl
 	rm -rf build spec

@@ -489,8 +489,75 @@ capacitance unbalanced the next decision. Two inverters now sit on each side bef
 they part, which briefly set both SR inputs. The first buffer stages are skewed to switch near 0.4 V.
 This costs decision time (0.66 to 1.6 ns at tt).
 
+**The flow's first constraints let CMP arrive half a period before the sampling edge.** CMP is
+decided on the falling edge and settles 1.3 to 2.6 ns later (cmp_decide), so the constraint file
+now budgets it at 5 ns after that edge, with EN due 12.2 ns before the next falling edge for the
+level shifters and the bias selectors. Hold is the tighter check at both Liberty corners.
+
 **Offset sigma of 3.6 mV.** The latch devices (4u/0.2u) were small behind a preamp gain of 5.3. The
 latch pair is now 8u/0.4u and the loads 20 kohm, for 2.3 mV from five mismatch seeds.
+
+## Model
+
+The real-number model (model/gigtune_law.sv, model/gigtune_model.sv) keeps the transistors' power per
+code as a law with a handful of fitted numbers. The stage's fundamental, (4/pi) VDD differential,
+drives each side's series capacitance C(code) and the transformer's primary, whose impedance
+(20.3 + j54.2 ohm, 64.5 % of it reaching the load) comes from the lumped transformer itself. Each
+segment's switch width goes with its capacitor, so the stage conducts C_FIXED/TAU_FIXED plus the
+enabled units' capacitance over TAU_UNIT, scaled by (1 + TAU_SLOPE (VDD - 2 V)). DET is linear in
+the primary swing with a supply term, and so is the replica's REF. The comparator adds its offset
+and a seeded Gaussian draw of its noise at every falling CLK32 edge, and rtl/gigtune_pcl.sv runs
+unchanged inside the model.
+
+The model bench (`make bench BENCH=model CORNER=ss`) simulates open-loop tables of the core at 1.5,
+2.0 and 2.5 V at the corner's temperature, and a fourth at 2.0 V and 27 C for the trim where the
+corner is not at 27 C. Each table is the trim table's deck (32 ns start, eight 20 ns slots) with the
+store currents saved. It fits the law to the two supplies other than the corner's own and compares
+the model's power at each code with the transistors' at the corner's supply, which the fit never
+saw. The comparator's offset and noise come from the cmp_decide and cmp_noise decks run at the
+detector's trip level. The fit, the tables and the burst's trace stay in the run folder.
+
+**The drive and the stage resistance traded against each other.** With a free drive factor on the
+fundamental, the fit ran the drive to its bound (1.5 times (4/pi) VDD) and the stage resistance to
+26 ohm a side, because every code sits below series resonance and a higher drive behind a higher
+resistance gives the same curve there. The fundamental now stays at (4/pi) VDD and the fitted
+resistance takes the finite edges. The tt fit's residual stayed at 0.09 dB.
+
+**One time constant for every segment left 0.49 dB at ss.** With the stage's resistance written as
+TAU/C(code), the model fitted at 2.0 and 2.5 V missed the ss transistors at 1.5 V by up to 0.49 dB,
+too little power at code 000 and too much at every code with unit 2 on. The fixed segment and the
+units get their own time constants now (about 19 to 22 ps against 7 to 8 ps), and the same tables
+gave 0.29 dB. A resistance that grew with the loop's current fitted worse (up to 1.02 dB on the supply left out).
+
+**The model's loop held code 000 down to 10.65 dBm at ss.** REF was a fixed voltage set by the trim,
+while the fitted DET rises by 33 mV for each volt of store at a fixed power. The replica follower
+sits on the same store and moves with it, so REF is now fitted from the same tables (its own zero
+and supply slope), and the trim shifts it by what the 27 C table asks. The held codes at ss then
+step at the trip, and the burst's time outside the window fell from 2.55 ms to the wake-up's 0.28 us.
+
+**The comparator's offset entered with the wrong sign.** A pytest case that runs the model with a
+2 mV offset and no noise found the held codes stepping 0.125 dB below the trip, twice the offset
+through the detector's slope. cmp_decide measures the offset as DET - REF at the flip, and the model
+now adds it on the REF side, where the trim takes it out again.
+
+**The defparams did not compile.** The first ss run wrote numpy's repr (np.float64(...)) into the
+fitted parameter file and Icarus stopped. The file now holds plain numbers.
+
+**The LDO patch.** The comparison discharges the same 1 mF store (0.2 ohm ESR) from 2.5 to 1.5 V
+through the macro and through the patch's present design, an LDO to 1.5 V ahead of the same stage
+with a fixed match. The LDO is ideal (no dropout, no ground current), and the match is the code
+that comes nearest 12 dBm at 1.5 V, which is where the window is centred. Both count the 1.2 V
+rail's current at the store voltage. The figure is the time at 11 dBm or more for each joule that
+the store gives up between 2.5 and 1.5 V, so the store's size drops out. The macro's gain over the
+patch is modest, because the drive chain draws about two thirds of the store power at the store
+voltage in both, and the macro's loop holds up to one step above the trip where the patch's
+fixed code sits near 12 dBm.
+
+**The bank's law in circuit.** The fitted C(code) holds the switches' resistance and the floating
+plates as the running stage sees them, where bank_steps sees the bank alone in an AC analysis, and
+model_bank_steps holds its steps to the same 0.14 LSB. The planted fault
+tests/faults/bank_bits_swapped.patch swaps the sizes of units 0 and 1 in the schematic and the
+layout alike, so LVS still matches, and the fitted law must show it.
 
 ## Simulation
 
