@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 include rtl/Makefile.inc
 
-.PHONY: all setup macro test signoff bench crossed trimcheck layout netlists pictures flow outside clean
+.PHONY: all setup macro test signoff bench crossed trimcheck layout netlists pictures flow outside curves clean
 
 all: rtl
 
@@ -66,6 +66,11 @@ build/merged/%.spice: build/layout/%.gds spice/%.spice signoff/%.toml gigtune/ex
 # The layout pictures of the README and the datasheet
 pictures: layout
 	$${PYTHON_EXE:-python3} layout/pictures.py $(LAYOUT_CELLS)
+
+# The datasheet's curves from a signoff run of the macro (RUN is its spec folder)
+RUN ?= build/signoff/gigtune/spec
+curves: setup
+	$(PYTHON) -m gigtune.datasheet $(RUN) doc
 
 # The control logic through the kit's stock flow, timed at its slow and fast corners
 flow:

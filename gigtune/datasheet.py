@@ -37,7 +37,7 @@ def read_csv(path):
 
 def loop_figures(spec, corner, vdd):
     """Figures that the loop bench printed at one corner and supply."""
-    log = Path(spec) / "loop" / f"{corner}_vdd_{vdd:g}" / "command.log"
+    log = Path(spec) / "loop" / f"{corner}_vdd_{vdd:.1f}" / "command.log"
     if not log.is_file():
         raise DatasheetError(f"{log} is missing")
     found = bench.values(log.read_text())

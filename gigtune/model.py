@@ -6,9 +6,11 @@ The trim reads its own table at 2.0 V and 27 C, as the production trim does.
 """
 
 import json
+import os
 import re
 import subprocess
 import sys
+from concurrent import futures
 
 import numpy as np
 
@@ -158,11 +160,15 @@ def main():
     if not any(np.isclose(corner.vdd, SUPPLIES)):
         raise ModelError(f"the corner's supply {corner.vdd:g} V is none of the table supplies")
 
-    tables = []
-    for vdd in SUPPLIES:
-        tables.append(table(corner, includes, vdd, corner.temp))
-    production = tables[SUPPLIES.index(TRIM_VDD)] if corner.temp == TRIM_TEMP else table(corner, includes, TRIM_VDD,
-                                                                                           TRIM_TEMP)
+    # The tables run side by side, one ngspice thread each, since the model's runs come last among the
+    # rows and would otherwise keep CI waiting on one core after the loop points.
+    points = [(vdd, corner.temp) for vdd in SUPPLIES]
+    if corner.temp != TRIM_TEMP:
+        points.append((TRIM_VDD, TRIM_TEMP))
+    with futures.ThreadPoolExecutor(max_workers=min(len(points), os.cpu_count() or 1)) as pool:
+        found = list(pool.map(lambda point: table(corner, includes, *point), points))
+    tables = found[:len(SUPPLIES)]
+    production = found[-1] if corner.temp != TRIM_TEMP else tables[SUPPLIES.index(TRIM_VDD)]
     everything = fit.Table(*(np.concatenate([getattr(part, name) for part in tables])
                              for name in fit.Table.__dataclass_fields__))
     columns = ("vdd", "codes", "dbm", "det", "ref", "stage", "chain", "aux")

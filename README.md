@@ -29,17 +29,20 @@ efficiency figure, because the patch makes the 1.2 V rail from the store.
 
 ## Results
 
-The figures below come from one `.ci/run` of commit 12b735f in a clean clone on 8 cores, which took
-34 minutes and 224 CPU-minutes. The drawn stage and bank enter every row as their extraction
-(Magic, capacitance only, each switch's fingers merged), and every other block is its schematic
-(hand-written SPICE with kit junction areas and estimated wire loads). The schematic column gives
-the figure before the layout, from the `.ci/run` of commit f4c475c, where it moved; "same" means
-that the row's bench holds neither drawn block, so it did not change. Each figure is the worst over
-the corners, supplies and mismatch samples that its row names, so a result gives the least and the
-greatest value with the point of each. Closed-loop points trim the part at 2.0 V and 27 C, then run
-the whole macro from power-down release. Stretch rows are printed and gate nothing.
+The figures below come from one `.ci/run` of commit e7184fb in a clean clone on 8 cores, which took
+69 minutes and 344 CPU-minutes; every row that the `.ci/run` of 12b735f also had gave the same
+value there. The drawn stage and bank enter every row as their extraction (Magic, capacitance only,
+each switch's fingers merged), and every other block is its schematic (hand-written SPICE with kit
+junction areas and estimated wire loads). The schematic column gives the figure before the layout,
+from the `.ci/run` of commit f4c475c, where it moved; "same" means that the row's bench holds
+neither drawn block, so it did not change. Each figure is the worst over the corners, supplies and
+mismatch samples that its row names, so a result gives the least and the greatest value with the
+point of each. Closed-loop points trim the part at 2.0 V and 27 C, then run the whole macro from
+power-down release. The model rows compare the real-number model with the transistors, and the
+logic and flow rows judge the control logic itself. Stretch rows are printed and gate nothing.
+The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
 
-| row | limit | extracted stage and bank (12b735f) | schematic (f4c475c) | bench and points |
+| row | limit | extracted stage and bank (e7184fb) | schematic (f4c475c) | bench and points |
 | --- | --- | --- | --- | --- |
 | function_typical | 11 to 13 dBm | 12.26 dBm (tt vdd=2.0) | 12.15 dBm | loop, 1 point |
 | function_corners | at least 1 | 1 at every point | 1 at every point | loop, 9 points |
@@ -55,12 +58,13 @@ the whole macro from power-down release. Stretch rows are printed and gate nothi
 | efficiency_typical (stretch) | at least 25 % | 8.54 % (tt vdd=2.0), not met | 7.52 %, not met | loop, 1 point |
 | closed_loop_power_tight (stretch) | 11.5 to 12.5 dBm | 12.10 to 12.51 dBm (tt vdd=1.5; tt vdd=2.5), not met | 12.08 to 12.38 dBm | loop, 3 points |
 | bias_startup | at most 300 ns | 110.6 to 218.9 ns (ff vdd=2.5; ss vdd=1.5) | same | startup, 6 points |
-| model_agreement | at most 0.5 dB | no bench yet | | model |
-| logic_bench | at most 0 | no figure yet, the bench around the model is not built | | logic |
-| logic_reset | at most 0 | 0 (tt) | same | logic, 1 point |
-| flow_violations | at most 0 | no bench yet | | flow |
-| flow_slack_slow | at least 0 ns | no bench yet | | flow |
-| flow_slack_fast | at least 0 ns | no bench yet | | flow |
+| model_agreement | at most 0.5 dB | 0.085 to 0.292 dB (tt; ss) | | model, 3 points |
+| logic_bench | at most 0 | 0 (tt) | | logic, 1 point |
+| logic_reset | at most 0 | 0 (tt) | | logic, 1 point |
+| flow_violations | at most 0 | 0 (tt) | | flow, 1 point |
+| flow_slack_slow | at least 0 ns | 0.376 ns (tt) | | flow, 1 point |
+| flow_slack_fast | at least 0 ns | 0.129 ns (tt) | | flow, 1 point |
+| model_bank_steps | at most 0.14 LSB | 0.012 to 0.041 LSB (ff; tt) | | model, 3 points |
 | detector_settling | at most 0.19 dB | 0.001 to 0.087 dB (ff; ss) | 0.027 to 0.163 dB | openloop, 2 points |
 | noise_budget | at most 280 uV | 209.2 to 242.4 uV (ss; ff) | same | det_noise, 3 points |
 | noise_trip_share | at most 0.1 dB | 0.0440 to 0.0464 dB (tt; ff) | same | det_noise, 3 points |
@@ -101,8 +105,19 @@ The openloop rows at tt (`detector_settling_typical` 0.016 dB and `supply_ripple
 name vdd 2.0, as open_loop_range does, so that one run at tt serves all three.
 
 Rows left open, each with its best figure and the attempts behind it, are listed in
-`signoff/pending`, which CI prints; the attempts are in `doc/design_notes.md`. The model, the
-logic's bench around it and the flow rows have no bench yet, so they have no figure.
+`signoff/pending`, which CI prints; the attempts are in `doc/design_notes.md`.
+
+The model bench fits the model to open-loop tables of the transistors at the two supplies other
+than the corner's own and compares it at the corner's supply, which the fit never saw. It then
+discharges a 1 mF store from 2.5 to 1.5 V through the model and, beside it, through the patch's
+present design (an ideal LDO to 1.5 V ahead of the same stage with a fixed match). The macro
+transmits at 11 dBm or more for 5.29, 6.21 and 4.29 s per joule of store at tt, ss and ff, against
+4.68, 5.53 and 3.76 s for the LDO patch, 1.12 to 1.14 times as long, with 4 to 5 steps and no time
+at most 0.28 us outside the window, during the wake-up. The logic's bench runs the model with
+rtl/gigtune_pcl.sv inside for about 6,300 ticks of wake-ups, a sag from 2.5 to 1.5 V, a store too
+low to reach the target and power-downs at random moments, and checks every tick's code against
+what the loop must do. The flow routes the logic as 37 cells after synthesis (47 with the clock tree and repair
+buffers) on a 100 x 100 um block.
 
 The trim reads the reference through the comparator, once, at 2.0 V and 27 C. A table of the eight
 codes picks the two codes around the trip (11.35 dBm, 12 dBm less half the largest landing step).
@@ -150,7 +165,7 @@ what the extraction moved.
 
 ```
 make macro     # the whole macro at typical: trim at 2.0 V and 27 C, then the closed loop from power-down release
-make test      # measurement and logic tests (pytest, Icarus)
+make test      # measurement and model tests (pytest, Icarus)
 ```
 
 Both install the Python packages of `requirements.txt` first, and `make macro` draws and extracts
@@ -163,12 +178,16 @@ configuration `signoff/gigtune.toml` at every corner, `make bench BENCH=openloop
 bench at one corner, and `make crossed` and `make trimcheck` make the runs outside CI that the
 design notes record. `make layout` draws the stage and the bank into `build/layout`, `make netlists`
 extracts them and merges each switch's fingers, and `make pictures` redraws the layout pictures
-from the GDS.
+from the GDS. `make bench BENCH=model CORNER=ss` runs the model bench at one corner, `make flow`
+takes the control logic through the kit's stock OpenROAD flow into `build/flow`, and `make outside`
+runs the bench of the datasheet's conditions outside normal use at tt, ss and ff. `make curves
+RUN=<folder>/build/signoff/gigtune/spec` draws the datasheet's curves from a sign-off run.
 
 ## Tools
 
 The project needs ngspice 45 with its XSPICE code models (d_cosim with Icarus), Icarus Verilog,
-Magic with the kit's device generators, Python 3 with numpy, scipy, pytest, matplotlib and the
+Magic with the kit's device generators, OpenROAD-flow-scripts under `FLOW_HOME` with its Yosys
+(read_slang built in) and OpenROAD, Python 3 with numpy, scipy, pytest, matplotlib and the
 klayout module, the IHP SG13G2 PDK under `PDK_ROOT`, and the
 `signoff` command, which judges every bench against the specification's limits. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -189,9 +208,11 @@ cores the same run needs about 224 / 2, roughly 115 minutes, which is close to C
 | --- | --- |
 | `spice/` | one subcircuit a file: the leaf blocks and the parents `gigtune_tmn`, `gigtune_core`, `gigtune` |
 | `rtl/` | `gigtune_pcl.sv`, the power-control loop |
+| `model/` | the real-number model (`gigtune_law.sv`, `gigtune_model.sv`, the LDO patch it is compared with), its bench, and the logic's self-checking bench with its checker |
+| `flow/` | the stock flow's configuration, constraints and timing script for the control logic |
 | `layout/` | the Magic scripts of `gigtune_pa` and `gigtune_bank`, the GDS finishing step, the picture script |
 | `benches/` | ngspice decks, the transformer model `gigtune_xfmr.spice`, the configuration of the runs outside CI |
-| `gigtune/` | Python: waveform measurements, the command benches (loop, stress, trimcheck), the bank bench's post and the finger merge of extracted netlists |
-| `tests/` | pytest, the Icarus bench of the logic, planted faults |
+| `gigtune/` | Python: waveform measurements, the command benches (loop, model, stress, outside, trimcheck), the model's fit, the flow's figures, the bank bench's post, the finger merge of extracted netlists and the datasheet's curves |
+| `tests/` | pytest, the Icarus bench of the logic alone, planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, layout pictures |
+| `doc/` | datasheet with its curves, design review, design notes, layout pictures |

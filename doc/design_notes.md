@@ -559,6 +559,30 @@ model_bank_steps holds its steps to the same 0.14 LSB. The planted fault
 tests/faults/bank_bits_swapped.patch swaps the sizes of units 0 and 1 in the schematic and the
 layout alike, so LVS still matches, and the fitted law must show it.
 
+## Outside normal use
+
+`make outside` (benches/offline.toml, gigtune/outside.py) holds code 100 in open loop and runs the
+core with the carrier stopped and restarted, and with the 1.2 V rails absent. Its run on e7184fb
+gave these findings, which the datasheet lists as conditions of use rather than rows.
+
+**The stage crowbars while the carrier stops.** With PD released and no carrier, the AC-coupled
+gates settle at BN and BP within a few ns, both switches of each enabled segment conduct, and the
+store draws 25.3, 16.3 and 37.5 mA at tt, ss and ff (52.3, 38.4 and 63.5 mA while running). PD must
+be asserted whenever the carrier stops. A fix in the macro would gate the bias lines with a
+carrier-present detector, which is not built.
+
+**The macro runs when the 1.2 V rail is absent.** PD comes from the 1.2 V domain, so it reads as
+released, and the PD level shifter has no input drive. Brought up from 0 V with the rails down,
+both of its outputs stay near 0 V, the bias cell starts and the store draws 0.42 to 0.93 mA. In a
+trial outside the bench (tt, code 000, the rail removed while the macro ran), the level shifter
+kept its state and the store drew 16.2 mA. A store-side pull-up that asserts PDS unless the rail is
+present would make the absent rail a power-down; it is not built, so the rail must come up before
+the store is connected.
+
+**The first `make outside` stopped on its own time-out.** Run at nice 19 beside a `.ci/run`, each
+carrier deck (1.5 CPU-minutes) waited past its 20-minute limit for a core. Run alone, the three
+corners took about 2 minutes.
+
 ## Simulation
 
 **The loop bench ran past its time limit with every core busy.** In a clean-clone run of .ci/run the
