@@ -193,14 +193,17 @@ klayout module, the IHP SG13G2 PDK under `PDK_ROOT`, and the
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-`.ci/run` runs `make test`, draws and extracts the stage and the bank (`make layout netlists`), and
-then runs `signoff run` on every configuration in `signoff/` (the macro, `gigtune_bank` and
-`gigtune_pa`), printing the minutes and CPU-minutes that each took. The run of 12b735f took 34
-minutes and 224 CPU-minutes on 8 cores, of which the macro's configuration took 33 minutes and 222
-CPU-minutes and the rest under a minute each. Fifteen closed-loop points make most of it, each a
-trim table, a run that holds the two codes around the trip while IREF ramps, and a closed loop that
-ends once its code holds (`doc/design_notes.md`, "A loop point's budget"). On a machine with 2
-cores the same run needs about 224 / 2, roughly 115 minutes, which is close to CI's limit of 120.
+`.ci/run` runs `make test`, draws and extracts the stage and the bank (`make netlists`), and then
+runs `signoff run` on every configuration in `signoff/` (the macro, `gigtune_bank` and
+`gigtune_pa`), printing the minutes and CPU-minutes that each took. The run of 6d3d52f in a clean
+clone took 54 minutes and 352 CPU-minutes on 8 cores, with every figure equal to the run of
+e7184fb. The macro's rows took 44 minutes of it, and its planted faults 8. Fifteen closed-loop
+points make most of the rows' cost, each a trim table, a run that holds the two codes around the
+trip while IREF ramps, and a closed loop that ends once its code holds (`doc/design_notes.md`, "A
+loop point's budget"). The model bench's runs come after them, and the planted bank fault runs the
+model bench again at every corner once the rows are done. On a machine with 2 cores the same work
+needs about 352 / 2, roughly 175 minutes, which is more than CI's limit of 120, so CI does not
+finish there.
 
 ## Layout of the tree
 

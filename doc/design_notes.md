@@ -681,6 +681,16 @@ the closed loop stops two ticks after its last step. On 2 cores that is about 11
 CI's limit of 120 with little to spare, so the model bench and the flow must come with cheaper
 loop points.
 
+The .ci/run of e7184fb, with the model bench, the logic's bench around the model, the flow and two
+more planted faults, took 69 minutes and 344 CPU-minutes on 8 cores. The loop points ended 32
+minutes in and the model's three runs, which come after them in the order of the rows, ran their
+three or four tables one after another until 45 minutes. The planted bank fault then ran the model
+bench again at every corner for 23 minutes. The model bench now runs its tables side by side, one
+ngspice thread each, and the .ci/run of 6d3d52f took 54 minutes and 352 CPU-minutes with the same
+figures: 44 minutes for the rows and 8 for the faults. The flow takes about a minute and the
+logic's bench a second. On 2 cores that run needs about 175 minutes, over CI's limit of 120; the
+loop points still hold two thirds of it.
+
 **The core costs about 2 s of CPU per simulated nanosecond.** The lv chain, the selectors and the
 bias buffers doubled the device count of the first cut, and a loop point (trim table, offset ramp
 and 780 ns of closed loop) takes about 35 CPU-minutes. A 20 ps step ran 15 % faster but the
