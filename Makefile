@@ -54,14 +54,19 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl layout/magic.sh layout/finish_gds.py
 	sh layout/magic.sh $*
 
-# Capacitance-only extraction of the drawn blocks, each switch's fingers merged into one device as
-# the schematic draws it. Every finger of a switch sits on the same nets, so only the kit model's
-# gate resistance, which it counts once a device, differs from Magic's netlist finger by finger.
-netlists: $(LAYOUT_CELLS:%=build/merged/%.spice)
-build/merged/%.spice: build/layout/%.gds spice/%.spice signoff/%.toml gigtune/extracted.py
+# Capacitance-only extraction of the drawn blocks. Every finger of a switch sits on the same nets,
+# so its fingers fold into one line for each drawn generator instance (build/merged, which every
+# configuration simulates), or into one line with m for its fingers (build/fingers, exact to
+# Magic's netlist finger by finger). The kit model counts its gate resistance offset once a device
+# instance, so the two differ in gate resistance alone.
+netlists: $(LAYOUT_CELLS:%=build/merged/%.spice) $(LAYOUT_CELLS:%=build/fingers/%.spice)
+.SECONDARY: $(LAYOUT_CELLS:%=build/extracted/%.spice)
+build/extracted/%.spice: build/layout/%.gds spice/%.spice signoff/%.toml
 	signoff extract -D extracted_netlist= --out build/signoff/extract_$* signoff/$*.toml $*
-	@mkdir -p build/merged
-	$(PYTHON) -m gigtune.extracted build/extracted/$*.spice $@
+build/merged/%.spice: build/extracted/%.spice gigtune/extracted.py
+	$(PYTHON) -m gigtune.extracted $< $@ --instances build/layout/$*.instances
+build/fingers/%.spice: build/extracted/%.spice gigtune/extracted.py
+	$(PYTHON) -m gigtune.extracted $< $@ --fingers
 
 # The layout pictures of the README and the datasheet
 pictures: layout

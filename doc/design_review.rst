@@ -265,3 +265,22 @@ planned change (decisions on settled readings, a cheaper loop point) and worked 
        a bias start-up of at most 219 ns), the closed loop ends two ticks after its last step, the
        table's slots are 20 ns and only pick the bracket, and the step is 12 ps with a 10 ps rerun.
      - design notes, "A loop point's budget"; ``.ci/run``'s printed times
+
+Finding on the drawn core
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - D1
+     - Range 5.90 dB finger by finger. The benches summed each switch, with nine times the stage's
+       drawn RGO.
+     - medium
+     - Switches folded per drawn instance; bank fingers contacted over 40 %.
+     - ``open_loop_range``, ``open_loop_range_fingers``

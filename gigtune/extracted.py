@@ -1,13 +1,14 @@
-"""Merges the parallel fingers of every transistor in an extracted netlist into one device.
+"""Folds the parallel fingers of every transistor in an extracted netlist into few device lines.
 
 Magic extracts each finger as its own device. With capacitance-only extraction every finger of
 a switch sits on the same nets, so fingers of one model, length, gate and body whose drain and
-source meet the same pair of nets (in either order) are one device with the widths, fingers and
-junction areas and perimeters summed. Every other line is written back unchanged.
-Note that the kit's PSP model adds its gate resistance RGO once a device, whatever the finger
-count, so the merged switch gets the schematic's gate resistance, which the netlist finger by
-finger had divided by the finger count (0.5 dB more stage power at ss).
-usage: python3 -m gigtune.extracted IN.spice OUT.spice
+source meet the same pair of nets (in either order) are one switch. The kit's PSP model adds its
+gate resistance offset RGO once a device instance and m divides it, so a switch is written
+either as its drawn generator instances, from the list that the layout script writes (one line
+for each finger count, m for the instances that share it), or finger by finger as one line with
+m for the fingers. Widths, junction areas and perimeters are shared out by finger count, and
+every other line is written back unchanged.
+usage: python3 -m gigtune.extracted IN.spice OUT.spice (--instances LIST | --fingers)
 """
 
 import re
@@ -71,6 +72,8 @@ class Finger:
             raise ExtractedError(f"{self.name}: w or l is missing")
         if "ng" in keys and "nf" in keys:
             raise ExtractedError(f"{self.name}: both ng and nf are given")
+        if "m" in keys:
+            raise ExtractedError(f"{self.name}: m is given, which an extraction never writes")
         self.values = {key: number(value) for key, value in self.params if key in SUMMED}
         self.scope = scope
 
@@ -104,8 +107,63 @@ def _logical_lines(lines):
     return joined
 
 
-def merge(text):
-    """The netlist with parallel fingers merged, and (transistors before, transistors after, elements before, elements after)."""
+def read_instances(text):
+    """{(model, gate, {net, net}, length in um): [fingers of each drawn instance]} from the layout's list.
+
+    Each line is 'model gate net net length fingers', the nets named as in the schematic and the
+    length in um.
+    """
+    found = {}
+    for number_, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if len(words) != 6 or words[0].lower() not in MOS_MODELS or int(words[5]) < 1:
+                raise ValueError
+            length = round(float(words[4]), 4)
+        except ValueError:
+            raise ExtractedError(f"instance list line {number_}: '{line.strip()}' is not "
+                                 "'model gate net net length fingers'") from None
+        model, gate, first, second = (word.lower() for word in words[:4])
+        found.setdefault((model, gate, frozenset((first, second)), length), []).append(int(words[5]))
+    if not found:
+        raise ExtractedError("the instance list is empty")
+    return found
+
+
+def by_instance(instances):
+    """A split that writes each switch as its drawn instances, one line for each finger count."""
+    unused = set(instances)
+
+    def split(head, fingers):
+        drain, gate, source, _ = head.nodes
+        length = round(number(dict(head.params)["l"]) * 1e6, 4)
+        key = (head.model, gate, frozenset((drain, source)), length)
+        if key not in instances:
+            raise ExtractedError(f"{head.name}: no drawn instance of {head.model} {length:g} um long with gate {gate} "
+                                 f"between {drain} and {source} in the instance list")
+        unused.discard(key)
+        counts = instances[key]
+        if sum(counts) != fingers:
+            raise ExtractedError(f"{head.name}: {fingers} fingers extracted, {sum(counts)} in the drawn instances")
+        return sorted((count, counts.count(count)) for count in set(counts))
+
+    split.unused = unused
+    return split
+
+
+def by_finger(head, fingers):
+    """A split that writes each switch finger by finger, as one line with m for its fingers."""
+    return [(1, round(fingers))]
+
+
+def merge(text, split):
+    """The netlist with each switch's fingers folded as split shares them out, and
+    (transistors before, device lines after, elements before, elements after).
+
+    split(head, fingers) gives [(fingers of an instance, instances of that size)] for one switch.
+    """
     lines = text.splitlines(keepends=True)
     fingers = []
     elements = 0
@@ -142,57 +200,78 @@ def merge(text):
 
     replace = {}
     drop = set()
+    written = 0
     for members in groups.values():
         head = members[0]
-        if len(members) == 1:
-            continue
         totals = {}
         for finger in members:
             for key, value in finger.oriented(head.nodes[0]).items():
                 totals[key] = totals.get(key, 0.0) + value
-        fingers_key = "nf" if "nf" in head.values else "ng"
-        totals[fingers_key] = sum(finger.values.get("ng", finger.values.get("nf", 1.0)) for finger in members)
-        totals.pop("nf" if fingers_key == "ng" else "ng", None)
         for key in SWAPPED:
             if any(key not in finger.values for finger in members) and key in totals:
                 raise ExtractedError(f"{head.name}: {key} is given on some fingers only")
-        params = []
-        for key, value in head.params:
-            params.append(f"{key}={spice(totals[key], value) if key in totals else value}")
-        if fingers_key not in head.values:
-            params.append(f"{fingers_key}={totals[fingers_key]:.0f}")
+        total = sum(finger.values.get("ng", finger.values.get("nf", 1.0)) for finger in members)
+        shares = split(head, total)
+        fingers_key = "nf" if "nf" in head.values else "ng"
+        written += len(shares)
+        if shares == [(total, 1)] and len(members) == 1:
+            continue
+
+        # each line's share of the summed values, for one of its instances
+        out = []
+        for index, (size, copies) in enumerate(shares):
+            params = []
+            for key, value in head.params:
+                if key in ("ng", "nf"):
+                    continue
+                params.append(f"{key}={spice(totals[key] * size / total, value) if key in totals else value}")
+            if size > 1:
+                params.append(f"{fingers_key}={size}")
+            if copies > 1:
+                params.append(f"m={copies}")
+            name = head.name if index == 0 else f"{head.name}_{size}"
+            out.append(" ".join([name, *head.written, *params]))
         original = lines[head.first_line]
-        ending = original[len(original.rstrip("\r\n")):]
-        replace[head.first_line] = " ".join([head.name, *head.written, *params])
-        replace[head.first_line] += ending or "\n"
+        ending = original[len(original.rstrip("\r\n")):] or "\n"
+        replace[head.first_line] = "".join(line + ending for line in out)
         drop.update(range(head.first_line + 1, head.first_line + head.line_count))
         for finger in members[1:]:
             drop.update(range(finger.first_line, finger.first_line + finger.line_count))
+
+    unused = getattr(split, "unused", set())
+    if unused:
+        model, gate, nets, length = sorted(unused, key=str)[0]
+        raise ExtractedError(f"the instance list holds {model} {length:g} um long with gate {gate} between "
+                             f"{' and '.join(sorted(nets))}, which the extraction does not")
 
     out = []
     for index, line in enumerate(lines):
         if index in drop:
             continue
         out.append(replace.get(index, line))
-    merged_count = len(groups)
-    return "".join(out), (len(fingers), merged_count, elements, elements - len(fingers) + merged_count)
+    return "".join(out), (len(fingers), written, elements, elements - len(fingers) + written)
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit(__doc__.strip().splitlines()[-1])
+    usage = __doc__.strip().splitlines()[-1]
+    if len(argv) < 4 or argv[3] not in ("--instances", "--fingers") or len(argv) != (5 if argv[3] == "--instances" else 4):
+        raise SystemExit(usage)
     source, target = Path(argv[1]), Path(argv[2])
     try:
         text = source.read_text()
+        listing = Path(argv[4]).read_text() if argv[3] == "--instances" else None
     except OSError as error:
         raise SystemExit(f"extracted: {error}") from None
     try:
-        merged, (before, after, elements, remaining) = merge(text)
+        split = by_instance(read_instances(listing)) if listing is not None else by_finger
+        merged, (before, after, elements, remaining) = merge(text, split)
     except ExtractedError as error:
         raise SystemExit(f"extracted: {source}: {error}") from None
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(merged)
-    print(f"{source.name}: {before} transistors merged into {after}; {elements} elements before, {remaining} after")
+    how = "drawn instances" if listing is not None else "fingers"
+    print(f"{source.name}: {before} transistors folded by {how} into {after} device lines; "
+          f"{elements} elements before, {remaining} after")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ set switch_size {
     2 {{457.1 102} {1200.0 267}}
 }
 set switch_length {n 0.45 p 0.40}
+set contact_cover 40                          ;# percent of each switch finger contacted, for less drain metal on X_i
 set max_fingers 134                           ;# longest band segment
 # switch straps: average drain current a switch at ff, 2.5 V, code 111 (mA), scaled by width
 # from the stage's 40 mA, and heights in um
@@ -112,10 +113,14 @@ proc device {kind params} {
     }
     return $::made($key)
 }
-proc mos {kind w l nf} {
-    return [device $kind [list w $w l $l nf $nf conn_gates 1 botc 0 viagate 0 viasrc 0 viadrn 0 guard 0]]
+proc mos {kind w l nf {cover 100}} {
+    return [device $kind [list w $w l $l nf $nf conn_gates 1 botc 0 viagate 0 viasrc 0 viadrn 0 guard 0 diffcov $cover]]
 }
 proc finger {w ng} { return [grid5 [expr {double($w) / $ng}]] }
+
+# every transistor instance placed, for the finger folding of the extraction
+set instances {}
+proc record {kind gate a b l nf} { lappend ::instances "$kind $gate $a $b $l $nf" }
 
 # stacks from one metal up to another
 set stack_layers {via1 via2 via3 via4 via5 via6}
@@ -154,18 +159,30 @@ proc drain_height {left right trunks current} {
 # band segment: narrow source strap and tap below, drain strap midway up to the gate strip
 proc band {kind l nf fw x0 ylo gate_x trunks current} {
     lassign [fet_frame $l $nf $fw $x0 $ylo] xc yc cols yhi
-    place [mos $kind $fw $l $nf] $xc $yc
+    place [mos $kind $fw $l $nf $::contact_cover] $xc $yc
     set left [expr {[lindex $cols 0] - 0.15}]
     set right [expr {[lindex $cols end] + 0.15}]
     set source [list [expr {$ylo + 0.07}] [expr {$ylo + 0.07 + $::source_height}]]
+    # Contacts, and their metal1, cover only the middle of each finger, so that the drain
+    # stripes face the source stripes over that length alone. The drain strap sits midway
+    # between the source strap and the gate strip, or as high as the contacts reach.
+    set centre [expr {$ylo + $fw / 2.0}]
+    set reach [expr {$::contact_cover / 100.0 * ($fw - 0.14) / 2.0}]
     set h [drain_height $left $right $trunks $current]
-    set mid [expr {([lindex $source 1] + $yhi + 0.3) / 2.0}]
+    set mid [expr {min(([lindex $source 1] + $yhi + 0.3) / 2.0, $centre + $reach - $h / 2.0)}]
     set drain [list [expr {$mid - $h / 2.0}] [expr {$mid + $h / 2.0}]]
-    if {[lindex $drain 1] > $yhi - 0.07} { error "gigtune_bank: drain strap taller than its fingers" }
+    if {[lindex $drain 0] < max($centre - $reach, [lindex $source 1] + 0.21)} {
+        error "gigtune_bank: drain strap taller than the contacted part of its fingers"
+    }
     set k 0
     foreach x $cols {
-        set span [expr {$k % 2 ? $source : $drain}]
-        rect via1 [expr {$x - 0.15}] [lindex $span 0] [expr {$x + 0.15}] [lindex $span 1]
+        if {$k % 2} {
+            # source stripe down to its strap
+            rect via1 [expr {$x - 0.15}] [lindex $source 0] [expr {$x + 0.15}] [lindex $source 1]
+            rect metal1 [expr {$x - 0.15}] [lindex $source 1] [expr {$x + 0.15}] $centre
+        } else {
+            rect via1 [expr {$x - 0.15}] [lindex $drain 0] [expr {$x + 0.15}] [lindex $drain 1]
+        }
         incr k
     }
     rect metal2 $left [lindex $source 0] $right [lindex $source 1]
@@ -189,6 +206,7 @@ proc bus_fet {kind l nf fw x0 ylo nets} {
     lassign $nets drain gate source bulk
     lassign [fet_frame $l $nf $fw $x0 $ylo] xc yc cols yhi
     place [mos $kind $fw $l $nf] $xc $yc
+    record $kind $gate $drain $source $l $nf
     set left [expr {[lindex $cols 0] - 0.15}]
     set right [expr {[lindex $cols end] + 0.15}]
     set mid [expr {$ylo + $fw / 2.0}]
@@ -470,6 +488,7 @@ proc draw_side {tag} {
             set trunks [lmap c [dict get $::drain_trunks $unit] { expr {$ax0 + $c * $::pitch} }]
             set current [expr {[dict get $::drain_current $unit] * $nf / double($ng)}]
             set b [band $kind $l $nf $fw [expr {$ax0 + 0.35}] $ylo $gx $trunks $current]
+            record $kind G[string toupper $type]$unit$tag X$unit$tag [expr {$type eq "n" ? "VSS" : "VSTORE"}] $l $nf
             lappend bands [list $name $unit $type {*}$b]
             lappend gate_spine $name [lindex $b 4]
             set y [expr {[lindex $b 4] + 0.6}]
@@ -767,4 +786,7 @@ rect via5 6 [expr {$mid_y + 11.5}] 8.6 [expr {$mid_y + 13.5}]
 select top cell
 puts "gigtune_bank: [box values]"
 gds write $::env(GIGTUNE_GDS)
+set listing [open $::env(GIGTUNE_INSTANCES) w]
+puts $listing [join $instances "\n"]
+close $listing
 quit -noprompt

@@ -100,6 +100,10 @@ proc place {cell x y {flip 0}} {
     return [getcell $cell {*}$orient child 0 0 parent [snap [expr {$side * $x}]]um [snap $y]um]
 }
 
+# every transistor instance placed, for the finger folding of the extraction
+set instances {}
+proc record {kind gate a b l nf} { lappend ::instances "$kind $gate $a $b $l $nf" }
+
 # Derived sizes
 
 # generator finger pitch
@@ -241,8 +245,11 @@ proc switch_array {kind x0 xF spine0 spine1 tap rail_y} {
     set w $sw($kind,w)
     set p $sw($kind,pitch)
     set xc [expr {($x0 + $xF) / 2.0}]
+    set suffix [expr {$::side > 0 ? "N" : "P"}]
+    set rail [expr {$kind eq "n" ? "VSS" : "VSTORE"}]
 
     for {set k 0} {$k < $rows} {incr k} {
+        record sg13_hv_${kind}mos G[string toupper $kind]F$suffix OUT_$suffix $rail $sw($kind,l) $sw($kind,nf)
         if {$k % 2 == 0} {
             set ys [bus_y $k]
             set yd [bus_y [expr {$k + 1}]]
@@ -507,6 +514,7 @@ proc selector_row {shift} {
                         lappend params conn_gates 1
                     }
                     place [device $kind $params] $xc [expr {$y(sel) + 0.095}]
+                    record $kind $gate $even $odd $length $nf
                     for {set i 0} {$i <= $nf} {incr i} {
                         set xi [expr {$xc - $half + $i * $p}]
                         drop [expr {$i % 2 == 0 ? $even : $odd}] $xi 0.1
@@ -565,4 +573,7 @@ foreach net {ENS ENSB INNF INPF} {
 select top cell
 puts "gigtune_pa: [box values] um"
 gds write $::env(GIGTUNE_GDS)
+set listing [open $::env(GIGTUNE_INSTANCES) w]
+puts $listing [join $instances "\n"]
+close $listing
 quit -noprompt

@@ -177,7 +177,9 @@ when a simulation fails. `make signoff` runs the sign-off
 configuration `signoff/gigtune.toml` at every corner, `make bench BENCH=openloop CORNER=ss` runs one
 bench at one corner, and `make crossed` and `make trimcheck` make the runs outside CI that the
 design notes record. `make layout` draws the stage and the bank into `build/layout`, `make netlists`
-extracts them and merges each switch's fingers, and `make pictures` redraws the layout pictures
+extracts them and folds each switch's fingers into its drawn generator instances (`build/merged`,
+which every bench simulates) and one by one (`build/fingers`, for the range finger by finger), and
+`make pictures` redraws the layout pictures
 from the GDS. `make bench BENCH=model CORNER=ss` runs the model bench at one corner, `make flow`
 takes the control logic through the kit's stock OpenROAD flow into `build/flow`, and `make outside`
 runs the bench of the datasheet's conditions outside normal use at tt, ss and ff. `make curves
@@ -215,7 +217,7 @@ finish there.
 | `flow/` | the stock flow's configuration, constraints and timing script for the control logic |
 | `layout/` | the Magic scripts of `gigtune_pa` and `gigtune_bank`, the GDS finishing step, the picture script |
 | `benches/` | ngspice decks, the transformer model `gigtune_xfmr.spice`, the configuration of the runs outside CI |
-| `gigtune/` | Python: waveform measurements, the command benches (loop, model, stress, outside, trimcheck), the model's fit, the flow's figures, the bank bench's post, the finger merge of extracted netlists and the datasheet's curves |
+| `gigtune/` | Python: waveform measurements, the command benches (loop, model, stress, outside, trimcheck), the model's fit, the flow's figures, the bank bench's post, the open-loop bench finger by finger, the finger folding of extracted netlists and the datasheet's curves |
 | `tests/` | pytest, the Icarus bench of the logic alone, planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet with its curves, design review, design notes, layout pictures |

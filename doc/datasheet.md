@@ -24,8 +24,8 @@ transformer's primary. The reference of that detector is trimmed once per part, 
 | --- | --- | --- | --- |
 | RFIN_P, RFIN_N | input | 1.2 V | carrier, 2.45 GHz, a 0 to 1.2 V square wave on each side in antiphase |
 | CLK32 | input | 1.2 V | loop clock, 32 MHz; the comparator decides on the falling edge, the logic steps on the rising edge |
-| PD | input | 1.2 V | power-down, active high, asynchronous; release starts the wake-up |
-| IREF | input | store | trim current into the replica's reference resistor, set once per part |
+| PD | input | 1.2 V | power-down, active high, asynchronous; release starts the wake-up. It is the code's only reset, so it must be high while the 1.2 V rail comes up |
+| IREF | input | store | trim current into the replica's reference resistor, set once per part. The pin sits at VB plus IREF times 33.5 kohm, about 1.3 V, so its source must be fed from the store (see operating conditions) |
 | VSTORE_PA | supply | store | output stage and bank, 1.5 to 2.5 V |
 | VSTORE_AUX | supply | store | bias cell, detector and level shifters, 1.5 to 2.5 V |
 | VDIG_DRV | supply | 1.2 V | drive chain |
@@ -45,11 +45,23 @@ transformer's primary. The reference of that detector is trimmed once per part, 
 | load | transformer 4.1 nH primary, 4.4 nH secondary, k 0.7, Q 10, into 100 ohm differential |
 | supply pins | each through 1 nH and 0.2 ohm (bond wire and the store's series resistance) |
 | trim | IREF set once at 2.0 V and 27 C so that the loop trips at 11.35 dBm |
+| IREF pin voltage at 10 uA | 1.27 V at typical (2.0 V, 27 C), 1.15 to 1.37 V at a 1.5 V store and 1.17 to 1.39 V at 2.5 V over the corners and -20 to 85 C |
 
 The 1.2 V rail is made from the store by the patch's own regulator, so every efficiency figure
 counts the rail's current at the store voltage.
 
+The IREF source must be fed from the store and hold its current with 0.13 V across it, which is
+what a 1.5 V store leaves above the pin at the slow corner and -20 C. A source on the 1.2 V rail
+cannot drive the pin at all. A starved IREF lowers REF, and the loop then stops on a code below the
+window. The pin voltages above come from a hand run of the bias cell and the detector (schematic)
+with 10 uA into IREF, at tt, ss and ff, 1.5, 2.0 and 2.5 V and -20, 27 and 85 C.
+
 ## Operation
+
+PD must be high while the 1.2 V rail comes up. It is the only reset of the code, which never steps
+down, so a part whose rail comes up with PD low starts from an unknown code (in Icarus the code
+stays unknown until PD is asserted) and may hold 111 at a full store, about 16 to
+18 dBm, until PD is pulsed.
 
 PD is asserted asynchronously and released through two flops of CLK32. The code then stays at 000
 for seven more ticks while the bias cell and the detector start. From then on the comparator

@@ -327,16 +327,18 @@ and is taken up again once the drawn core and the model stand.
 
 gigtune_pa and gigtune_bank are drawn by one Magic script each (layout/gigtune_pa.tcl and
 layout/gigtune_bank.tcl) from the kit's device generators, with their sizes in a table at the top
-of the script. `make layout` writes the GDS into build/layout, and `make netlists` extracts it
-(capacitance only) and merges each switch's fingers into one device. Every configuration simulates
-that merged netlist: the macro's rows in signoff/gigtune.toml, and each block's own row in
-signoff/gigtune_pa.toml and signoff/gigtune_bank.toml, which run DRC (the kit's KLayout deck), LVS
-and the extraction check as well.
+of the script. `make layout` writes the GDS into build/layout, with a list of the transistor
+instances that the script placed, and `make netlists` extracts it (capacitance only) and folds each
+switch's fingers into one line for each drawn generator instance, m counting the instances of a
+switch. Every configuration simulates that netlist: the macro's rows in signoff/gigtune.toml, and
+each block's own row in signoff/gigtune_pa.toml and signoff/gigtune_bank.toml, which run DRC (the
+kit's KLayout deck), LVS and the extraction check as well. `make netlists` also folds the fingers
+one by one (build/fingers), which the row open_loop_range_fingers simulates.
 
-| block | size | drawn devices | after merging |
+| block | size | drawn devices | device lines after folding |
 | --- | --- | --- | --- |
-| gigtune_pa | 485.3 x 138.8 um (67,375 um²) | 1,352 MOS fingers, 50 MIM tiles, 4 rppd | 14 MOS |
-| gigtune_bank | 410.5 x 305.3 um (125,310 um²) | 1,427 MOS fingers, 125 MIM tiles (44 dummies), 12 rppd, 10 rhigh | 48 MOS |
+| gigtune_pa | 485.3 x 138.8 um (67,375 um²) | 1,352 MOS fingers, 50 MIM tiles, 4 rppd | 14 (each switch nine rows, m 9) |
+| gigtune_bank | 410.5 x 305.3 um (125,310 um²) | 1,427 MOS fingers, 125 MIM tiles (44 dummies), 12 rppd, 10 rhigh | 50 (unit 2's PMOS two bands) |
 
 The stage's switches are nine rows each (20 NMOS fingers of 4.44 um, 52 PMOS fingers of 4.49 um a
 row), and both switches of a side get the same three straps (rail, OUT, rail) over the same
@@ -347,14 +349,16 @@ parasitics agree to 0.1 fF on every net. The schematics were changed to draw wha
 every MIM is a tile of at most 30 um a side with m (the kit's generator stops there), C_F is seven
 unit MIMs so that it tracks C_u, and the estimated wire loads of both blocks are gone.
 
-**The merged netlist is not the same as Magic's netlist finger by finger.** Every finger of a switch
-sits on the same nets, so summing widths, fingers and junction areas keeps the devices and every
-wiring capacitor. The kit's PSP model, though, adds its gate resistance offset (RGO, 35 ohm for the
-hv NMOS and 15 ohm for the hv PMOS) once a device, so the finger-by-finger netlist divides it by the
-finger count. On the first-cut stage the block bench gave 12.41 dBm finger by finger against 11.92
-dBm merged at ss (DC currents within 0.003 %), and took 6 minutes against 12 seconds. The merged
-netlist keeps the schematic's single device and its gate resistance, which is the pessimistic side:
-the drawn stage has nine generator rows a switch, each with its own gate strap.
+**Which netlist the benches simulate.** Every finger of a switch sits on the same nets, so summing
+widths, fingers and junction areas keeps the devices and every wiring capacitor, and only the gate
+resistance differs. The kit's PSP model adds its gate resistance offset (RGO, 35 ohm for the hv
+NMOS and 15 ohm for the hv PMOS) once a device instance, and m divides it. The benches therefore
+fold each switch into its drawn generator instances, which keeps the offset that the kit gives those
+cells. Magic's netlist finger by finger divides it further by each instance's fingers. Folded with
+m it is exact and costs no more to simulate, and it gives more power at every code and a range
+0.09 dB smaller than the per-instance netlist (6.04 against 6.13 dB, openloop_fingers and openloop
+at tt, 2.0 V, runs of this tree). The per-instance netlist thus errs low on the power per code and
+high on the range, so the range is judged on both.
 
 **The first-cut bank cost 0.9 dB of tuning range.** With both blocks extracted, the open-loop range
 at tt, 2.0 V fell from 6.64 dB (schematic, openloop) to 5.78 dB, against 6 dB. Code 000 rose from
@@ -363,13 +367,47 @@ X_i, which raises C(000), and the plates carried 180, 323 and 595 fF of wiring f
 (schematic estimate 10, 20 and 40 fF), mostly from Metal2 to Metal4 drain straps beside the source
 straps and TopMetal2 supply buses over them. Two trials on the extracted netlist showed the levers:
 halving every wiring capacitor on the plates gave 6.18 dB, and C_F of six units gave 6.69 dB but a
-largest step of 1.43 dB, which the window cannot take (its top edge needs the largest step under
-1.32 dB). The bank's source straps are now a thin Metal2 strip with a via stack only at their
-trunks, the drain straps sit midway between source and gate straps, and the supply buses are opened
-over every drain trunk. The plates now carry 118, 199 and 355 fF, and the range is 6.05 dB (openloop,
-tt, 2.0 V, both blocks extracted). Most of what is left is the generator's own finger-level coupling:
-unit 2's switch rows alone hold 240 fF of it. The margin is thin, and the next lever is a switch
-drawn with less drain metal per finger.
+largest step of 1.43 dB, which the window cannot take (its top edge would pass 13 dBm). The bank's
+source straps are now a thin Metal2 strip with a via stack only at their trunks, the drain straps
+sit midway between source and gate straps, and the supply buses are opened over every drain trunk.
+That left the plates with 118, 199 and 355 fF and a range of 6.05 dB on a netlist that summed each
+switch into one device (openloop, tt, 2.0 V, .ci/run of e7184fb). Most of what was left was the
+generator's own finger-level coupling, which the next entry takes on.
+
+**The range missed 6 dB with the gate resistance counted as drawn.** Summing every finger of a
+switch into one device gave each stage switch nine times the RGO of its nine drawn rows. The slower
+gate edges cost code 000 more power than code 111, so that netlist read the range 0.10 to 0.17 dB
+high. With codes 000 and 111 each held from the DC start (tt, 2.0 V, fundamental of the load power)
+the range was 6.07 dB summed, 5.97 dB per drawn instance and 5.90 dB finger by finger. A disabled
+unit hangs on the primary as its C_u in series with its plate's capacitance, whose switch junctions
+outweigh the wiring, so the range moves by only about 0.005 dB for each femtofarad that the plates
+lose in the bank bench's C(000). The attempts, with held codes and total load power at tt, 2.0 V,
+the stage and bank extracted, and C(000) from the bank bench's deck at tt:
+
+| attempt | bank switches | C(000) | range per instance | range finger by finger |
+| --- | --- | --- | --- | --- |
+| before | contacts along the whole finger | 1663.8 fF | 5.95 dB | 5.87 dB |
+| 1 | contacts along the middle 75 % of each finger | 1648.2 fF | 6.04 dB | 5.96 dB |
+| 2 | 50 %, each source stripe carried down to its strap on Metal1 | 1634.9 fF | 6.11 dB | 6.03 dB |
+| 3 | 60 %, drain straps on Metal2 and Metal3 only, taller for the same current density | 1641.9 fF | not run | not run |
+| 4, kept | 40 % | 1630.0 fF | 6.14 dB | 6.05 dB |
+
+Attempt 3 undid most of what dropping Metal4 saved, because a strap on two layers must be half as
+tall again, and with Metal2 alone the straps would break the 2 mA/um that they are sized for. The
+kept bank leaves the plates with 96, 155 and 270 fF and gives 6.13 dB per instance and 6.04 dB
+finger by finger (openloop and openloop_fingers, tt, 2.0 V, runs of this tree). Its largest step,
+000 to 001, grows with the range to 1.33 dB, so a wake-up that lands on it just above the trip
+reaches 11.345 + 0.15 + 0.087 + 1.33 = 12.92 dBm with the largest decision shortfall of
+detector_settling (0.087 dB, .ci/run of e7184fb). bank_steps gives 0.079 to 0.081 LSB (signoff run
+of gigtune_bank on this tree).
+
+The extraction is capacitance only, so it does not see the resistance that partial contacting adds.
+With contacts along the middle 40 % of a 4.5 um finger, the current of each finger's ends runs along
+up to 1.3 um of silicided active to them. Taking the kit's 7 ohm per square of silicided poly for the
+active and the 14 ohm a contact of its rpnd resistor, a hand estimate puts each finger's added
+resistance near 13 ohm, against 1.2 kohm (unit NMOS) and 3.9 kohm (unit PMOS) a finger at ss,
+85 C, 1.5 V: about 1 % and 0.3 % of a unit's on-resistance. It was not simulated.
+
 
 **The stage's outputs carried 681 fF of wiring each** (schematic estimate 30 fF), 379 fF of it to
 VSTORE, which the stage charges every half period. The generator's full-length Metal2 on every
