@@ -282,5 +282,5 @@ Finding on the drawn core
      - Range 5.90 dB finger by finger. The benches summed each switch, with nine times the stage's
        drawn RGO.
      - medium
-     - Switches folded per drawn instance; bank fingers contacted over 40 %.
+     - Switches folded per drawn instance. Bank fingers contacted over 40 %, each unit 2^i unit switches.
      - ``open_loop_range``, ``open_loop_range_fingers``

@@ -114,7 +114,7 @@ def read_instances(text):
     length in um.
     """
     found = {}
-    for number_, line in enumerate(text.splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
@@ -123,7 +123,7 @@ def read_instances(text):
                 raise ValueError
             length = round(float(words[4]), 4)
         except ValueError:
-            raise ExtractedError(f"instance list line {number_}: '{line.strip()}' is not "
+            raise ExtractedError(f"instance list line {line_number}: '{line.strip()}' is not "
                                  "'model gate net net length fingers'") from None
         model, gate, first, second = (word.lower() for word in words[:4])
         found.setdefault((model, gate, frozenset((first, second)), length), []).append(int(words[5]))

@@ -11,7 +11,7 @@ set switch_size {
 }
 set switch_length {n 0.45 p 0.40}
 set contact_cover 40                          ;# percent of each switch finger contacted, for less drain metal on X_i
-set max_fingers 134                           ;# longest band segment
+set max_fingers 134                           ;# fingers of the longest band row
 # switch straps: average drain current a switch at ff, 2.5 V, code 111 (mA), scaled by width
 # from the stage's 40 mA, and heights in um
 set drain_current {0 6 1 12 2 23}
@@ -156,10 +156,22 @@ proc drain_height {left right trunks current} {
     return [expr {max($::drain_min, ceil($h * 20.0) / 20.0)}]
 }
 
-# band segment: narrow source strap and tap below, drain strap midway up to the gate strip
-proc band {kind l nf fw x0 ylo gate_x trunks current} {
-    lassign [fet_frame $l $nf $fw $x0 $ylo] xc yc cols yhi
-    place [mos $kind $fw $l $nf $::contact_cover] $xc $yc
+# band segment: a row of generator instances one finger pitch apart, narrow source strap and tap
+# below, drain strap midway up to the gate strip
+proc band {kind l counts fw x0 ylo gate_x trunks current} {
+    set cols {}
+    set drains {}
+    foreach nf $counts {
+        lassign [fet_frame $l $nf $fw $x0 $ylo] xc yc part yhi
+        place [mos $kind $fw $l $nf $::contact_cover] $xc $yc
+        set k 0
+        foreach x $part {
+            lappend cols $x
+            lappend drains [expr {$k % 2 == 0}]
+            incr k
+        }
+        set x0 [expr {[lindex $part end] + 2 * ($l + 0.38)}]
+    }
     set left [expr {[lindex $cols 0] - 0.15}]
     set right [expr {[lindex $cols end] + 0.15}]
     set source [list [expr {$ylo + 0.07}] [expr {$ylo + 0.07 + $::source_height}]]
@@ -174,16 +186,14 @@ proc band {kind l nf fw x0 ylo gate_x trunks current} {
     if {[lindex $drain 0] < max($centre - $reach, [lindex $source 1] + 0.21)} {
         error "gigtune_bank: drain strap taller than the contacted part of its fingers"
     }
-    set k 0
-    foreach x $cols {
-        if {$k % 2} {
+    foreach x $cols is_drain $drains {
+        if {!$is_drain} {
             # source stripe down to its strap
             rect via1 [expr {$x - 0.15}] [lindex $source 0] [expr {$x + 0.15}] [lindex $source 1]
             rect metal1 [expr {$x - 0.15}] [lindex $source 1] [expr {$x + 0.15}] $centre
         } else {
             rect via1 [expr {$x - 0.15}] [lindex $drain 0] [expr {$x + 0.15}] [lindex $drain 1]
         }
-        incr k
     }
     rect metal2 $left [lindex $source 0] $right [lindex $source 1]
     rect metal2 $left [lindex $drain 0] $right [lindex $drain 1]
@@ -302,7 +312,7 @@ set ay1 [expr {$ay0 + 4 * $pitch}]
 set low_bus {X0 -6 X1 -9 X2 -12 PRI -16}
 set high_bus {X0 5 X1 8 X2 11 PRI 15}
 set channel {X0 12.0 X1 14.5 X2 17.0}
-# band order from the array upward; segments split at max_fingers
+# band order from the array upward
 set band_order {n0 n1 n2 p0 p1 p2}
 # TopMetal1 trunks over the bands: drains at column boundaries, supplies at column centres
 # Every band starts at the inner edge, so unit 2 takes column 3 to shorten its N strap's
@@ -476,10 +486,27 @@ proc draw_side {tag} {
         set kind [expr {$type eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
         set l [dict get $::switch_length $type]
         set fw [finger $w $ng]
-        set parts [expr {($ng + $::max_fingers - 1) / $::max_fingers}]
         set gx [dict get $spine_x $name]
-        for {set part 0} {$part < $parts} {incr part} {
-            set nf [expr {$ng / $parts + ($part < $ng % $parts ? 1 : 0)}]
+        # Each unit's switch is 2^unit generator instances of one size, so that every instance
+        # carries the same gate resistance offset per finger (the kit counts it once an instance)
+        # and the units switch alike. Rows take instances up to max_fingers.
+        set copies [expr {1 << $unit}]
+        set sizes {}
+        for {set k 0} {$k < $copies} {incr k} {
+            lappend sizes [expr {$ng / $copies + ($k < $ng % $copies ? 1 : 0)}]
+        }
+        set rows {}
+        set row {}
+        foreach size $sizes {
+            if {[llength $row] && [tcl::mathop::+ {*}$row] + $size > $::max_fingers} {
+                lappend rows $row
+                set row {}
+            }
+            lappend row $size
+        }
+        lappend rows $row
+        foreach counts $rows {
+            set nf [tcl::mathop::+ {*}$counts]
             if {$type eq "p" && ![info exists well_lo]} {
                 set y [expr {$y + 1.5}]
                 set well_lo [expr {$y - 1.06 - 0.75}]
@@ -487,8 +514,10 @@ proc draw_side {tag} {
             set ylo [expr {$y + 1.06}]
             set trunks [lmap c [dict get $::drain_trunks $unit] { expr {$ax0 + $c * $::pitch} }]
             set current [expr {[dict get $::drain_current $unit] * $nf / double($ng)}]
-            set b [band $kind $l $nf $fw [expr {$ax0 + 0.35}] $ylo $gx $trunks $current]
-            record $kind G[string toupper $type]$unit$tag X$unit$tag [expr {$type eq "n" ? "VSS" : "VSTORE"}] $l $nf
+            set b [band $kind $l $counts $fw [expr {$ax0 + 0.35}] $ylo $gx $trunks $current]
+            foreach count $counts {
+                record $kind G[string toupper $type]$unit$tag X$unit$tag [expr {$type eq "n" ? "VSS" : "VSTORE"}] $l $count
+            }
             lappend bands [list $name $unit $type {*}$b]
             lappend gate_spine $name [lindex $b 4]
             set y [expr {[lindex $b 4] + 0.6}]
@@ -500,7 +529,11 @@ proc draw_side {tag} {
     # TopMetal2 supply buses over the nmos and the pmos bands, 2 um apart
     set n_bus [list [expr {$band_lo + 0.5}] [expr {$n_top - 1.0}]]
     set p_bus [list [expr {$well_lo + 1.5}] [expr {$band_top - 0.5}]]
-    rect nwell [expr {$ax0 - 0.6}] $well_lo [expr {$ax0 + 0.35 + $::max_fingers * 0.78 + 1.6}] [expr {$band_top}]
+    set well_right 0
+    foreach b $bands {
+        if {[lindex $b 2] eq "p"} { set well_right [expr {max($well_right, [lindex $b 4])}] }
+    }
+    rect nwell [expr {$ax0 - 0.6}] $well_lo [expr {$well_right + 1.45}] [expr {$band_top}]
 
     # TopMetal1 trunks: drains land on drain straps, supplies on source straps
     foreach {unit slots} $::drain_trunks {

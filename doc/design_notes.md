@@ -338,7 +338,7 @@ one by one (build/fingers), which the row open_loop_range_fingers simulates.
 | block | size | drawn devices | device lines after folding |
 | --- | --- | --- | --- |
 | gigtune_pa | 485.3 x 138.8 um (67,375 um²) | 1,352 MOS fingers, 50 MIM tiles, 4 rppd | 14 (each switch nine rows, m 9) |
-| gigtune_bank | 410.5 x 305.3 um (125,310 um²) | 1,427 MOS fingers, 125 MIM tiles (44 dummies), 12 rppd, 10 rhigh | 50 (unit 2's PMOS two bands) |
+| gigtune_bank | 410.5 x 305.3 um (125,310 um²) | 1,427 MOS fingers, 125 MIM tiles (44 dummies), 12 rppd, 10 rhigh | 56 (unit i's switches 2^i instances each) |
 
 The stage's switches are nine rows each (20 NMOS fingers of 4.44 um, 52 PMOS fingers of 4.49 um a
 row), and both switches of a side get the same three straps (rail, OUT, rail) over the same
@@ -394,12 +394,26 @@ the stage and bank extracted, and C(000) from the bank bench's deck at tt:
 
 Attempt 3 undid most of what dropping Metal4 saved, because a strap on two layers must be half as
 tall again, and with Metal2 alone the straps would break the 2 mA/um that they are sized for. The
-kept bank leaves the plates with 96, 155 and 270 fF and gives 6.13 dB per instance and 6.04 dB
-finger by finger (openloop and openloop_fingers, tt, 2.0 V, runs of this tree). Its largest step,
-000 to 001, grows with the range to 1.33 dB, so a wake-up that lands on it just above the trip
-reaches 11.345 + 0.15 + 0.087 + 1.33 = 12.92 dBm with the largest decision shortfall of
-detector_settling (0.087 dB, .ci/run of e7184fb). bank_steps gives 0.079 to 0.081 LSB (signoff run
-of gigtune_bank on this tree).
+kept contacts gave 6.13 dB per instance and 6.04 dB finger by finger (openloop and
+openloop_fingers, tt, 2.0 V). Its largest step, 000 to 001, grows
+with the range to 1.33 dB, so a wake-up that lands on it just above the trip reaches
+11.345 + 0.15 + 0.087 + 1.33 = 12.92 dBm with the largest decision shortfall of detector_settling
+(0.087 dB, .ci/run of e7184fb).
+
+**The model's bank law missed 0.14 LSB once the gate resistance was counted as drawn.** In the
+.ci/run of d9da7be, which had the kept contacts and the per-instance netlist, model_bank_steps gave
+0.152 LSB at tt: the fitted unit 2 came out at 431 fF against 114 fF for unit 0, so the step from
+011 to 100 was 15 % short. The same model bench with the bank contacted along the whole finger gave
+0.180 LSB, so the cause was the folding and not the contacts. Each bank switch was one generator
+instance (unit 2's PMOS two), and the kit counts the gate resistance offset once an instance, so
+unit 2's 102-finger NMOS had the offset of unit 0's 25 fingers on four times the gate, about 30 ps
+of gate time constant against 8 ps, and switched more slowly than a binary copy would. Each unit's
+switches are now 2^i generator instances of the same size (25 or 26 NMOS fingers and 66 or 67 PMOS
+fingers), placed one finger pitch apart along the band rows that they had, so that every unit is an
+array of one unit switch, as its capacitor is an array of one unit MIM. The model bench then gave
+0.097 LSB at tt, bank_steps 0.062 to 0.067 LSB (signoff run of gigtune_bank), and with codes held
+from the DC start a range of 6.12 dB per instance and 6.04 dB finger by finger (tt, 2.0 V). The
+plates carry 96, 156 and 272 fF.
 
 The extraction is capacitance only, so it does not see the resistance that partial contacting adds.
 With contacts along the middle 40 % of a 4.5 um finger, the current of each finger's ends runs along
