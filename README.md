@@ -23,17 +23,17 @@ the first cut's hv chain gave no output at 1.5 V at any corner. The lv chain dri
 gate through its own MIM, and the gate is biased from the store side (BN one hv NMOS V_GS plus
 about 0.3 V above ground, BP likewise below the store), so the gate swing no longer shrinks with
 the store. Its NMOS drive lines rise in 34.6 ps at ss, and with the stage and bank drawn and extracted the
-closed loop holds 11.56 to 12.51 dBm from 1.5 to 2.5 V at every corner, and 11.87 to 12.48 dBm over
+closed loop holds 11.62 to 12.57 dBm from 1.5 to 2.5 V at every corner, and 11.43 to 12.63 dBm over
 the mismatch samples. The rail's current is counted at the store voltage in every
 efficiency figure, because the patch makes the 1.2 V rail from the store.
 
 ## Results
 
-The figures below come from one `.ci/run` of commit e7184fb in a clean clone on 8 cores, which took
-69 minutes and 344 CPU-minutes; every row that the `.ci/run` of 12b735f also had gave the same
-value there. The drawn stage and bank enter every row as their extraction (Magic, capacitance only,
-each switch's fingers merged), and every other block is its schematic (hand-written SPICE with kit
-junction areas and estimated wire loads). The schematic column gives the figure before the layout,
+The figures below come from one `.ci/run` of commit 8a73f2e in a clean clone on 8 cores, which took
+105 minutes and 722 CPU-minutes. The drawn stage and bank enter every row as their extraction (Magic,
+capacitance only, each switch folded into its drawn generator instances), and every other block is
+its schematic (hand-written SPICE with kit junction areas and estimated wire loads).
+open_loop_range_fingers runs the open-loop bench again with every extracted finger its own device. The schematic column gives the figure before the layout,
 from the `.ci/run` of commit f4c475c, where it moved; "same" means that the row's bench holds
 neither drawn block, so it did not change. Each figure is the worst over the corners, supplies and
 mismatch samples that its row names, so a result gives the least and the greatest value with the
@@ -42,21 +42,22 @@ power-down release. The model rows compare the real-number model with the transi
 logic and flow rows judge the control logic itself. Stretch rows are printed and gate nothing.
 The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
 
-| row | limit | extracted stage and bank (e7184fb) | schematic (f4c475c) | bench and points |
+| row | limit | extracted stage and bank (8a73f2e) | schematic (f4c475c) | bench and points |
 | --- | --- | --- | --- | --- |
-| function_typical | 11 to 13 dBm | 12.26 dBm (tt vdd=2.0) | 12.15 dBm | loop, 1 point |
+| function_typical | 11 to 13 dBm | 11.62 dBm (tt vdd=2.0) | 12.15 dBm | loop, 1 point |
 | function_corners | at least 1 | 1 at every point | 1 at every point | loop, 9 points |
-| closed_loop_power | 11 to 13 dBm | 11.56 to 12.51 dBm (ff vdd=2.0; tt vdd=2.5) | 11.47 to 12.38 dBm | loop, 9 points |
-| closed_loop_power_mismatch | 11 to 13 dBm | 11.87 to 12.48 dBm (tt vdd=1.5 sample 1; tt vdd=2.5 sample 2) | 11.33 to 12.32 dBm | loop, 6 points |
-| pretrim_power (stretch) | 11 to 13 dBm | 10.62 to 14.01 dBm (ff vdd=2.0; ss vdd=2.0), not met | 10.65 to 13.55 dBm, not met | loop, 3 points |
-| open_loop_range | at least 6 dB | 6.05 dB (tt vdd=2.0) | 6.44 dB | openloop, 1 point |
-| efficiency_low_store | at least 15 % | 8.19 to 11.72 % (ff vdd=1.5; ss vdd=1.5), not met | 7.42 to 10.36 %, not met | loop, 3 points |
-| settle_time | at most 1000 ns | 63.7 to 504.5 ns (tt vdd=2.5; ss vdd=1.5) | 313.5 to 558.4 ns | loop, 6 points |
-| powerdown_current | at most 1 uA | 0.0926 uA (ff) | 0.0922 uA | pdown, 1 point |
-| aux_current | at most 500 uA | 291.4 uA (tt) | 290.2 uA | current, 1 point |
-| device_stress | at most 3.6 V | 3.196 V (ff) | 3.435 V | stress, 1 point |
-| efficiency_typical (stretch) | at least 25 % | 8.54 % (tt vdd=2.0), not met | 7.52 %, not met | loop, 1 point |
-| closed_loop_power_tight (stretch) | 11.5 to 12.5 dBm | 12.10 to 12.51 dBm (tt vdd=1.5; tt vdd=2.5), not met | 12.08 to 12.38 dBm | loop, 3 points |
+| closed_loop_power | 11 to 13 dBm | 11.62 to 12.57 dBm (tt vdd=2.0; ss vdd=2.5) | 11.47 to 12.38 dBm | loop, 9 points |
+| closed_loop_power_mismatch | 11 to 13 dBm | 11.43 to 12.63 dBm (tt vdd=1.5 sample 1; tt vdd=2.5 sample 1) | 11.33 to 12.32 dBm | loop, 6 points |
+| pretrim_power (stretch) | 11 to 13 dBm | 11.09 to 13.61 dBm (ff vdd=2.0; ss vdd=2.0), not met | 10.65 to 13.55 dBm, not met | loop, 3 points |
+| open_loop_range | at least 6 dB | 6.12 dB (tt vdd=2.0) | 6.44 dB | openloop, 1 point |
+| open_loop_range_fingers | at least 6 dB | 6.03 dB (tt vdd=2.0) | | openloop_fingers, 1 point |
+| efficiency_low_store | at least 15 % | 8.06 to 10.82 % (ff vdd=1.5; ss vdd=1.5), not met | 7.42 to 10.36 %, not met | loop, 3 points |
+| settle_time | at most 1000 ns | 53.88 to 499.6 ns (ff vdd=2.5; ff vdd=1.5) | 313.5 to 558.4 ns | loop, 6 points |
+| powerdown_current | at most 1 uA | 0.093 uA (ff) | 0.0922 uA | pdown, 1 point |
+| aux_current | at most 500 uA | 291.8 uA (tt) | 290.2 uA | current, 1 point |
+| device_stress | at most 3.6 V | 3.56 V (ff) | 3.435 V | stress, 1 point |
+| efficiency_typical (stretch) | at least 25 % | 7.92 % (tt vdd=2.0), not met | 7.52 %, not met | loop, 1 point |
+| closed_loop_power_tight (stretch) | 11.5 to 12.5 dBm | 11.62 to 11.75 dBm (tt vdd=2.0; tt vdd=2.5) | 12.08 to 12.38 dBm | loop, 3 points |
 | bias_startup | at most 300 ns | 110.6 to 218.9 ns (ff vdd=2.5; ss vdd=1.5) | same | startup, 6 points |
 | model_agreement | at most 0.5 dB | 0.085 to 0.292 dB (tt; ss) | | model, 3 points |
 | logic_bench | at most 0 | 0 (tt) | | logic, 1 point |
@@ -65,43 +66,43 @@ The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
 | flow_slack_slow | at least 0 ns | 0.376 ns (tt) | | flow, 1 point |
 | flow_slack_fast | at least 0 ns | 0.129 ns (tt) | | flow, 1 point |
 | model_bank_steps | at most 0.14 LSB | 0.012 to 0.041 LSB (ff; tt) | | model, 3 points |
-| detector_settling | at most 0.19 dB | 0.001 to 0.087 dB (ff; ss) | 0.027 to 0.163 dB | openloop, 2 points |
+| detector_settling | at most 0.19 dB | 0.017 to 0.098 dB (ff; ss) | 0.027 to 0.163 dB | openloop, 2 points |
 | noise_budget | at most 280 uV | 209.2 to 242.4 uV (ss; ff) | same | det_noise, 3 points |
-| noise_trip_share | at most 0.1 dB | 0.0440 to 0.0464 dB (tt; ff) | same | det_noise, 3 points |
-| unit_gate_bias | at most 1 % | 1.56 % (ss), not met | 2.35 %, not met | unit_step, 1 point |
-| gate_bias_step_n | at most 20 mV | 0.45 to 8.62 mV (ff; ss) | same | bias_step, 3 points |
+| noise_trip_share | at most 0.1 dB | 0.044 to 0.046 dB (tt; ff) | same | det_noise, 3 points |
+| unit_gate_bias | at most 1 % | 2.13 % (ss), not met | 2.35 %, not met | unit_step, 1 point |
+| gate_bias_step_n | at most 20 mV | 0.447 to 8.62 mV (ff; ss) | same | bias_step, 3 points |
 | gate_bias_step_p | at most 20 mV | 1.07 to 17.21 mV (ff; ss) | same | bias_step, 3 points |
-| gate_bias_stability | at least 45 deg | 52.4 to 63.6 deg (ss vdd=2.5; ff vdd=1.5) | same | bias_loop, 6 points |
-| harmonic_rule | at least 2 | 2.59 to 3.45 (ff; ss) | 2.13 to 2.96 | network, 3 points |
+| gate_bias_stability | at least 45 deg | 52.43 to 63.63 deg (ss vdd=2.5; ff vdd=1.5) | same | bias_loop, 6 points |
+| harmonic_rule | at least 2 | 2.53 to 3.42 (ff; ss) | 2.13 to 2.96 | network, 3 points |
 | trip_harmonic | -0.15 to 0.15 dB | -0.078 to 0.033 dB (ss; ff) | same | det_harmonic, 3 points |
-| trip_temperature | -0.15 to 0.15 dB | 0.004 to 0.037 dB (tt temp=27; tt temp=85) | same | det_temp, 3 points |
-| driver_edges | at most 40 ps | 20.7 to 34.6 ps (ff; ss) | same | drv_edges, 3 points |
-| driver_edges_p | at most 40 ps | 27.2 to 49.1 ps (ff; ss), not met | same | drv_edges, 3 points |
+| trip_temperature | -0.15 to 0.15 dB | 0.0044 to 0.037 dB (tt temp=27; tt temp=85) | same | det_temp, 3 points |
+| driver_edges | at most 40 ps | 20.72 to 34.59 ps (ff; ss) | same | drv_edges, 3 points |
+| driver_edges_p | at most 40 ps | 27.22 to 49.10 ps (ff; ss), not met | same | drv_edges, 3 points |
 | driver_duty | 47 to 53 % | 49.02 to 50.63 % (tt; ff) | same | drv_edges, 3 points |
 | driver_duty_p | 47 to 53 % | 50.11 to 51.87 % (tt; ff) | same | drv_edges, 3 points |
 | driver_phase | 175 to 185 deg | 179.9 deg at every corner | same | drv_edges, 3 points |
-| driver_skew | at most 5 ps | 0.57 to 1.19 ps (ss; ff) | same | drv_edges, 3 points |
-| supply_ripple | at most 50 mV | 10.9 to 25.5 mV (ss; ff) | 11.4 to 23.8 mV | openloop, 2 points |
-| level_shifter_rise | at most 3 ns | 0.49 to 1.12 ns (ff; ss) | same | ls_flip, 3 points |
-| level_shifter_fall | at most 3 ns | 0.77 to 1.73 ns (ff; ss) | same | ls_flip, 3 points |
+| driver_skew | at most 5 ps | 0.570 to 1.19 ps (ss; ff) | same | drv_edges, 3 points |
+| supply_ripple | at most 50 mV | 12.25 to 32.33 mV (ss; ff) | 11.4 to 23.8 mV | openloop, 2 points |
+| level_shifter_rise | at most 3 ns | 0.493 to 1.12 ns (ff; ss) | same | ls_flip, 3 points |
+| level_shifter_fall | at most 3 ns | 0.770 to 1.73 ns (ff; ss) | same | ls_flip, 3 points |
 | comparator_noise | at most 280 uV | 135.5 to 193.7 uV (ss; ff) | same | cmp_noise, 3 points |
 | comparator_decision | at most 15 ns | 1.25 to 2.54 ns (ff; ss) | same | cmp_decide, 3 points |
-| logic_blank_tick | 62 to 63 ns | 62.5 ns (tt) | same | logic_cosim, 1 point |
+| logic_blank_tick | 62 to 63 ns | 62.50 ns (tt) | same | logic_cosim, 1 point |
 | logic_holdoff | at least 1 | 1 (tt) | same | logic_cosim, 1 point |
 
 The drawn blocks' own configurations judge one figure that each block sets alone, on its extraction,
 and both end in SIGNOFF PASS with DRC, LVS and the extraction check:
 
-| configuration and row | limit | extracted (12b735f) | schematic | bench |
+| configuration and row | limit | extracted (8a73f2e) | schematic | bench |
 | --- | --- | --- | --- | --- |
-| gigtune_pa, stage_power (fundamental into C_F and twice the primary's impedance, 1.5 V store) | at least 11.1 dBm | 12.08 to 12.53 dBm (ss; ff) | 11.61 to 12.23 dBm | pa, 3 points |
-| gigtune_bank, bank_steps (largest code step of the series capacitance off one LSB) | at most 0.14 LSB | 0.080 to 0.094 LSB (ff; ss) | 0.092 to 0.117 LSB | bank, 3 points |
+| gigtune_pa, stage_power (fundamental into C_F and twice the primary's impedance, 1.5 V store) | at least 11.1 dBm | 12.64 to 13.07 dBm (ss; ff) | 11.61 to 12.23 dBm | pa, 3 points |
+| gigtune_bank, bank_steps (largest code step of the series capacitance off one LSB) | at most 0.14 LSB | 0.062 to 0.067 LSB (ss; ff) | 0.092 to 0.117 LSB | bank, 3 points |
 
 The schematic figures of the two block rows come from `signoff sim --schematic` of the same
 benches on this tree. The bank bench also prints the law error (each code against C(000) plus code
-times one LSB), 0.114 to 0.121 LSB, and the P-N mismatch, 0.
+times one LSB), 0.109 to 0.125 LSB, and the P-N mismatch, 0.
 
-The openloop rows at tt (`detector_settling_typical` 0.016 dB and `supply_ripple_typical` 15.3 mV)
+The openloop rows at tt (`detector_settling_typical` 0.036 dB and `supply_ripple_typical` 17.7 mV)
 name vdd 2.0, as open_loop_range does, so that one run at tt serves all three.
 
 Rows left open, each with its best figure and the attempts behind it, are listed in
@@ -111,9 +112,9 @@ The model bench fits the model to open-loop tables of the transistors at the two
 than the corner's own and compares it at the corner's supply, which the fit never saw. It then
 discharges a 1 mF store from 2.5 to 1.5 V through the model and, beside it, through the patch's
 present design (an ideal LDO to 1.5 V ahead of the same stage with a fixed match). The macro
-transmits at 11 dBm or more for 5.29, 6.21 and 4.29 s per joule of store at tt, ss and ff, against
-4.68, 5.53 and 3.76 s for the LDO patch, 1.12 to 1.14 times as long, with 4 to 5 steps and no time
-at most 0.28 us outside the window, during the wake-up. The logic's bench runs the model with
+transmits at 11 dBm or more for 5.37, 6.19 and 4.40 s per joule of store at tt, ss and ff, against
+4.99, 5.90 and 4.04 s for the LDO patch, 1.05 to 1.09 times as long, with 3 to 4 steps and at most
+0.25 us outside the window, during the wake-up. The logic's bench runs the model with
 rtl/gigtune_pcl.sv inside for about 6,300 ticks of wake-ups, a sag from 2.5 to 1.5 V, a store too
 low to reach the target and power-downs at random moments, and checks every tick's code against
 what the loop must do. The flow routes the logic as 37 cells after synthesis (47 with the clock tree and repair
@@ -197,14 +198,18 @@ everything that failed is on the pending list.
 
 `.ci/run` runs `make test`, draws and extracts the stage and the bank (`make netlists`), and then
 runs `signoff run` on every configuration in `signoff/` (the macro, `gigtune_bank` and
-`gigtune_pa`), printing the minutes and CPU-minutes that each took. The run of 6d3d52f in a clean
-clone took 54 minutes and 352 CPU-minutes on 8 cores, with every figure equal to the run of
-e7184fb. The macro's rows took 44 minutes of it, and its planted faults 8. Fifteen closed-loop
+`gigtune_pa`), printing the minutes and CPU-minutes that each took. The run of 8a73f2e in a clean
+clone took 105 minutes and 722 CPU-minutes on 8 cores, against CI's limit of 120. The macro's rows
+took 88 minutes of it, and its planted faults 15. The run of 6d3d52f had taken 54 minutes and 352
+CPU-minutes. A loop point now costs 28 to 41 CPU-minutes against the 22 to 25 of the design notes'
+budget, while a held-code run on this machine took the same time with each switch summed into one
+device and folded into its drawn instances (about 105 s for 60 ns), so the folding does not explain
+the growth, and it was not traced further. Fifteen closed-loop
 points make most of the rows' cost, each a trim table, a run that holds the two codes around the
 trip while IREF ramps, and a closed loop that ends once its code holds (`doc/design_notes.md`, "A
 loop point's budget"). The model bench's runs come after them, and the planted bank fault runs the
 model bench again at every corner once the rows are done. On a machine with 2 cores the same work
-needs about 352 / 2, roughly 175 minutes, which is more than CI's limit of 120, so CI does not
+needs about 722 / 2, roughly 360 minutes, which is far more than CI's limit of 120, so CI does not
 finish there.
 
 ## Layout of the tree

@@ -72,7 +72,7 @@ target is out of reach. As the store sags, a held code's power falls until the d
 reference again, and the loop steps once more.
 
 The loop only steps up, so it lands between the trip and the trip plus the step that it lands on.
-The trip sits at 11.35 dBm, 12 dBm less half the largest landing step (1.31 dB), so both edges of
+The trip sits at 11.35 dBm, 12 dBm less half the largest landing step of the schematic (1.31 dB), so both edges of
 the window keep the same margin. The production trim reads the reference through the comparator
 once, at 2.0 V and 27 C, so the comparator's offset is trimmed out with it, and IREF holds the
 result. The replica follower that sets REF sits on the same store as the detector's followers, so
@@ -80,36 +80,36 @@ REF follows the detector's drift with the store and temperature.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit e7184fb in a clean clone, unless the table
-names another run. "Extracted" means that the stage and the bank are their Magic extraction and
-every other block its schematic. "Model" means the real-number model with parameters fitted from
+Every figure below comes from the `.ci/run` of commit 8a73f2e in a clean clone, unless the table
+names another run. "Extracted" means that the stage and the bank are their Magic extraction, each
+switch folded into its drawn generator instances, and every other block its schematic. "Model" means the real-number model with parameters fitted from
 that run's own transistor tables. Corners are tt (2.0 V, 27 C), ss (1.5 V, -20 C) and ff (2.5 V,
 85 C); a row that names supplies runs them at every corner. Each entry gives the worst values with
 their points.
 
 | figure | limit | result | points | view |
 | --- | --- | --- | --- | --- |
-| closed-loop output power after trim | 11 to 13 dBm | 11.56 dBm (ff, 2.0 V) to 12.51 dBm (tt, 2.5 V) | 9 | extracted |
-| closed-loop power with mismatch, own trim | 11 to 13 dBm | 11.87 to 12.48 dBm | 6 (tt, 3 samples at 1.5 and 2.5 V) | extracted |
-| power at typical, 2.0 V | 11 to 13 dBm | 12.26 dBm at code 010 | 1 | extracted |
-| power before trim, with the typical part's reference | printed | 10.62 (ff) to 14.01 dBm (ss) | 3 at 2.0 V | extracted |
-| open-loop range, code 111 over 000 | at least 6 dB | 6.05 dB | tt, 2.0 V | extracted |
-| efficiency at 1.5 V, closed loop | at least 15 % | 8.19 (ff) to 11.72 % (ss), not met | 3 | extracted |
-| efficiency at 2.0 V, typical (stretch) | at least 25 % | 8.54 %, not met | 1 | extracted |
-| settling from power-down release | at most 1000 ns | 63.7 (tt, 2.5 V) to 504.5 ns (ss, 1.5 V) | 6 | extracted |
+| closed-loop output power after trim | 11 to 13 dBm | 11.62 dBm (tt, 2.0 V) to 12.57 dBm (ss, 2.5 V) | 9 | extracted |
+| closed-loop power with mismatch, own trim | 11 to 13 dBm | 11.43 to 12.63 dBm | 6 (tt, 3 samples at 1.5 and 2.5 V) | extracted |
+| power at typical, 2.0 V | 11 to 13 dBm | 11.62 dBm at code 001 | 1 | extracted |
+| power before trim, with the typical part's reference | printed | 11.09 (ff) to 13.61 dBm (ss) | 3 at 2.0 V | extracted |
+| open-loop range, code 111 over 000 | at least 6 dB | 6.12 dB, and 6.03 dB with every extracted finger its own device | tt, 2.0 V | extracted |
+| efficiency at 1.5 V, closed loop | at least 15 % | 8.06 (ff) to 10.82 % (ss), not met | 3 | extracted |
+| efficiency at 2.0 V, typical (stretch) | at least 25 % | 7.92 %, not met | 1 | extracted |
+| settling from power-down release | at most 1000 ns | 53.9 (ff, 2.5 V) to 499.6 ns (ff, 1.5 V) | 6 | extracted |
 | store current in power-down, 1.2 V rail held | at most 1 uA | 0.093 uA | ff | extracted |
-| analog current but driver and stage | at most 500 uA | 291.4 uA | tt | extracted |
-| largest voltage across any device, 8 codes | at most 3.6 V | 3.20 V | ff | extracted |
+| analog current but driver and stage | at most 500 uA | 291.8 uA | tt | extracted |
+| largest voltage across any device, 8 codes | at most 3.6 V | 3.56 V | ff | extracted |
 | bias start-up from release | at most 300 ns | 110.6 to 218.9 ns | 6 | extracted |
-| model against transistors, power per code | at most 0.5 dB | 0.085 (tt) to 0.292 dB (ss) | 3 | model against extracted |
-| bank steps in the model's fitted law | at most 0.14 LSB | 0.012 (ff) to 0.041 LSB (tt) | 3 | model |
+| model against transistors, power per code | at most 0.5 dB | 0.075 (tt) to 0.302 dB (ss) | 3 | model against extracted |
+| bank steps in the model's fitted law | at most 0.14 LSB | 0.063 (ff) to 0.097 LSB (tt) | 3 | model |
 | logic bench around the model, failed checks | 0 | 0 | 1 | model and RTL |
 | unknown outputs after reset | 0 | 0 | 1 | RTL |
 | routing and DRC violations of the logic | 0 | 0 | 1 | routed logic |
 | worst slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.376 ns and 0.129 ns | 1 | routed logic |
 
-At typical the closed loop gives 12.10 to 12.51 dBm at 1.5, 2.0 and 2.5 V, so the ±0.5 dB stretch
-is missed by 0.01 dB at 2.5 V. The block rows of the design review (detector settling, supply ripple, gate biases,
+At typical the closed loop gives 11.62 to 11.75 dBm at 1.5, 2.0 and 2.5 V, inside the ±0.5 dB
+stretch. The block rows of the design review (detector settling, supply ripple, gate biases,
 driver edges, level shifters, comparator and the logic's co-simulation) are in the README's table,
 with the same run.
 
@@ -155,9 +155,9 @@ transistors'. It is the only view that runs a whole discharge of the store.
 
 | corner | model against transistors | fitted C_F, bits 0, 1, 2 (fF) | fixed and unit time constants (ps) | comparator noise |
 | --- | --- | --- | --- | --- |
-| tt, 2.0 V | 0.085 dB | 1314, 112, 222, 440 | 18.9, 8.1 | 163 uV rms |
-| ss, 1.5 V | 0.292 dB | 1376, 99, 198, 394 | 21.6, 8.4 | 140 uV rms |
-| ff, 2.5 V | 0.101 dB | 1257, 104, 207, 414 | 21.1, 6.8 | 196 uV rms |
+| tt, 2.0 V | 0.075 dB | 1351, 111, 216, 423 | 18.2, 6.2 | 163 uV rms |
+| ss, 1.5 V | 0.302 dB | 1380, 102, 200, 392 | 19.7, 7.2 | 140 uV rms |
+| ff, 2.5 V | 0.091 dB | 1286, 102, 200, 395 | 20.0, 5.1 | 196 uV rms |
 
 A discharge burst takes a 1 mF store (0.2 ohm ESR) from 2.5 to 1.5 V with the loop running. The
 patch's present design, an ideal LDO to 1.5 V ahead of the same stage with a fixed match (the code
@@ -166,11 +166,11 @@ store voltage. Transmit time at 11 dBm or more per joule that the store gives up
 
 | corner | gigtune | LDO patch | ratio | burst | steps | outside the window |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 5.29 s/J | 4.68 s/J (code 100, 12.02 dBm) | 1.131 | 10.59 ms | 4 | 0 |
-| ss | 6.21 s/J | 5.53 s/J (code 100, 12.13 dBm) | 1.123 | 12.42 ms | 4 | 0.28 us, wake-up |
-| ff | 4.29 s/J | 3.76 s/J (code 101, 12.16 dBm) | 1.142 | 8.58 ms | 5 | 0.28 us, wake-up |
+| tt | 5.37 s/J | 4.99 s/J (code 011, 11.63 dBm) | 1.076 | 10.73 ms | 3 | 0 |
+| ss | 6.19 s/J | 5.90 s/J (code 011, 11.69 dBm) | 1.049 | 12.38 ms | 3 | 0 |
+| ff | 4.40 s/J | 4.04 s/J (code 100, 11.74 dBm) | 1.089 | 8.80 ms | 4 | 0.25 us, wake-up |
 
-The gain over the LDO patch is 12 to 14 %, well short of the 1/0.75 that the LDO's own loss would
+The gain over the LDO patch is 5 to 9 %, well short of the 1/0.75 that the LDO's own loss would
 suggest, because the drive chain draws about two thirds of the store power and is fed through the
 patch's regulator in both.
 
@@ -202,11 +202,10 @@ The restart time is counted in windows of four carrier periods (1.63 ns).
 
 | row | limit | best figure | reason |
 | --- | --- | --- | --- |
-| efficiency_low_store | at least 15 % at 1.5 V | 8.19 % (ff) to 11.72 % (ss) | the drive chain takes about two thirds of the store power; three attempts are recorded in the design notes |
-| unit_gate_bias | at most 1 % | 1.56 % (ss) | BN and BP recover from a unit's gate charge in about 60 ns |
+| efficiency_low_store | at least 15 % at 1.5 V | 8.06 % (ff) to 10.82 % (ss) | the drive chain takes about two thirds of the store power; three attempts are recorded in the design notes |
+| unit_gate_bias | at most 1 % | 2.13 % (ss) | BN and BP recover from a unit's gate charge in about 60 ns |
 | driver_edges_p | at most 40 ps | 49.1 ps (ss) | the PMOS drive lines at ss |
-| efficiency_typical (stretch) | at least 25 % at 2.0 V | 8.54 % | as efficiency_low_store |
-| closed_loop_power_tight (stretch) | 11.5 to 12.5 dBm at typical | 12.51 dBm at 2.5 V | a landing step above the window's centre |
-| pretrim_power (stretch) | 11 to 13 dBm before trim | 10.62 to 14.01 dBm | printed spread; the trim is what holds the window |
+| efficiency_typical (stretch) | at least 25 % at 2.0 V | 7.92 % | as efficiency_low_store |
+| pretrim_power (stretch) | 11 to 13 dBm before trim | 11.09 to 13.61 dBm | printed spread; the trim is what holds the window |
 
 Each is listed in signoff/pending with its attempts, which CI prints.

@@ -395,13 +395,10 @@ the stage and bank extracted, and C(000) from the bank bench's deck at tt:
 Attempt 3 undid most of what dropping Metal4 saved, because a strap on two layers must be half as
 tall again, and with Metal2 alone the straps would break the 2 mA/um that they are sized for. The
 kept contacts gave 6.13 dB per instance and 6.04 dB finger by finger (openloop and
-openloop_fingers, tt, 2.0 V). Its largest step, 000 to 001, grows
-with the range to 1.33 dB, so a wake-up that lands on it just above the trip reaches
-11.345 + 0.15 + 0.087 + 1.33 = 12.92 dBm with the largest decision shortfall of detector_settling
-(0.087 dB, .ci/run of e7184fb).
+openloop_fingers, tt, 2.0 V).
 
 **The model's bank law missed 0.14 LSB once the gate resistance was counted as drawn.** In the
-.ci/run of d9da7be, which had the kept contacts and the per-instance netlist, model_bank_steps gave
+.ci/run of 6585843, which had the kept contacts and the per-instance netlist, model_bank_steps gave
 0.152 LSB at tt: the fitted unit 2 came out at 431 fF against 114 fF for unit 0, so the step from
 011 to 100 was 15 % short. The same model bench with the bank contacted along the whole finger gave
 0.180 LSB, so the cause was the folding and not the contacts. Each bank switch was one generator
@@ -414,6 +411,21 @@ array of one unit switch, as its capacitor is an array of one unit MIM. The mode
 0.097 LSB at tt, bank_steps 0.062 to 0.067 LSB (signoff run of gigtune_bank), and with codes held
 from the DC start a range of 6.12 dB per instance and 6.04 dB finger by finger (tt, 2.0 V). The
 plates carry 96, 156 and 272 fF.
+
+The .ci/run of 8a73f2e then gave open_loop_range 6.12 dB and open_loop_range_fingers 6.03 dB, and
+model_bank_steps 0.063 to 0.097 LSB. The largest open-loop step, 000 to 001, grew with the range to
+1.33 dB at tt, 2.0 V and 1.38 dB at ff, 2.5 V (1.22 dB at ss, 1.5 V), above the 1.31 dB from which
+the trip is placed. Every closed-loop point held 11.43 to 12.63 dBm. Three rows moved by more than
+0.2 dB or 5 % against the .ci/run of e7184fb, each with each switch summed into one device there:
+
+| row | e7184fb | 8a73f2e | why |
+| --- | --- | --- | --- |
+| efficiency_low_store | 8.19 (ff) to 11.72 % (ss) | 8.06 (ff) to 10.82 % (ss) | every code gives about 0.4 dB more, so the loop locks one code lower and lands lower in the window (ss, 1.5 V: code 011 at 11.63 dBm) |
+| device_stress | 3.196 V | 3.56 V | not isolated; the stage's gates switch faster with the gate resistance of its drawn rows |
+| unit_gate_bias | 1.56 % | 2.13 % | not isolated |
+
+The stage's own row, stage_power, rose from 12.08 to 12.64 dBm at ss, since its switches carry the
+gate resistance offset of nine rows each and no longer of one device.
 
 The extraction is capacitance only, so it does not see the resistance that partial contacting adds.
 With contacts along the middle 40 % of a 4.5 um finger, the current of each finger's ends runs along
@@ -742,6 +754,13 @@ ngspice thread each, and the .ci/run of 6d3d52f took 54 minutes and 352 CPU-minu
 figures: 44 minutes for the rows and 8 for the faults. The flow takes about a minute and the
 logic's bench a second. On 2 cores that run needs about 175 minutes, over CI's limit of 120; the
 loop points still hold two thirds of it.
+
+The .ci/run of 8a73f2e on this 8-core machine took 105 minutes and 722 CPU-minutes: 88 minutes for
+the rows and 15 for the faults, with open_loop_range_fingers adding one open-loop run (20
+CPU-minutes). Its loop points took 28 to 41 CPU-minutes each, against the 22 to 25 of the budget
+above. A held-code deck (60 ns at tt) took 100 to 112 s of CPU with each switch summed into one
+device and 104 to 111 s with each switch folded into its drawn instances, so the folding does not
+explain the growth. It was not traced further, and it leaves 15 minutes of CI's limit.
 
 **The core costs about 2 s of CPU per simulated nanosecond.** The lv chain, the selectors and the
 bias buffers doubled the device count of the first cut, and a loop point (trim table, offset ramp
