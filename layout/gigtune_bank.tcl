@@ -274,19 +274,22 @@ proc mim_block {side tiles xc yc top_net} {
     set step [expr {$side + 1.8}]
     set half [expr {$side / 2.0 + 0.6}]
     set span [expr {($tiles - 1) * $step / 2.0}]
+    # straps 1.65 um inside the tiles: 5.1 um between straps, the TopMetal2 space beside a
+    # line wider than 5 um over a run past 50 um (TM2.bR); TopVia2 0.4 um inside the strap
+    set inset 1.65
     for {set i 0} {$i < $tiles} {incr i} {
         set x [expr {$xc - $span + $i * $step}]
         for {set j 0} {$j < $tiles} {incr j} {
             set y [expr {$yc - $span + $j * $step}]
-            set r [expr {$side / 2.0 - 1.2}]
+            set r [expr {$side / 2.0 - $inset - 0.4}]
             rect via6 [expr {$x - $r}] [expr {$y - $r}] [expr {$x + $r}] [expr {$y + $r}]
             if {$i + 1 < $tiles} { rect metal5 [expr {$x + $half - 0.1}] [expr {$y - 1.5}] [expr {$x + $step - $half + 0.1}] [expr {$y + 1.5}] }
             if {$j + 1 < $tiles} { rect metal5 [expr {$x - 1.5}] [expr {$y + $half - 0.1}] [expr {$x + 1.5}] [expr {$y + $step - $half + 0.1}] }
         }
-        rect metal7 [expr {$x - $side / 2.0 + 0.8}] [expr {$yc - $span - $side / 2.0 + 0.8}] [expr {$x + $side / 2.0 - 0.8}] [expr {$yc + $span + $half}]
+        rect metal7 [expr {$x - $side / 2.0 + $inset}] [expr {$yc - $span - $side / 2.0 + $inset}] [expr {$x + $side / 2.0 - $inset}] [expr {$yc + $span + $half}]
     }
     set top [expr {$yc + $span + $half}]
-    rect metal7 [expr {$xc - $span - $side / 2.0 + 0.8}] [expr {$top - 4}] [expr {$xc + $span + $side / 2.0 - 0.8}] $top
+    rect metal7 [expr {$xc - $span - $side / 2.0 + $inset}] [expr {$top - 4}] [expr {$xc + $span + $side / 2.0 - $inset}] $top
     mark $top_net metal7 [expr {$xc - 1}] [expr {$top - 3}] [expr {$xc + 1}] [expr {$top - 1}]
     return [list [expr {$xc - $span - $half}] [expr {$yc - $span - $half}] [expr {$xc + $span + $half}] [expr {$yc + $span + $half}]]
 }
@@ -526,9 +529,10 @@ proc draw_side {tag} {
     }
     set band_top $y
     set band_lo [expr {$ay1 + 19.5}]
-    # TopMetal2 supply buses over the nmos and the pmos bands, 2 um apart
+    # TopMetal2 supply buses over the nmos and the pmos bands, 5 um apart: both are wider
+    # than 5 um and run side by side across the block (TM2.bR)
     set n_bus [list [expr {$band_lo + 0.5}] [expr {$n_top - 1.0}]]
-    set p_bus [list [expr {$well_lo + 1.5}] [expr {$band_top - 0.5}]]
+    set p_bus [list [expr {[lindex $n_bus 1] + 5.0}] [expr {$band_top - 0.5}]]
     set well_right 0
     foreach b $bands {
         if {[lindex $b 2] eq "p"} { set well_right [expr {max($well_right, [lindex $b 4])}] }

@@ -332,8 +332,13 @@ instances that the script placed, and `make netlists` extracts it (capacitance o
 switch's fingers into one line for each drawn generator instance, m counting the instances of a
 switch. Every configuration simulates that netlist: the macro's rows in signoff/gigtune.toml, and
 each block's own row in signoff/gigtune_pa.toml and signoff/gigtune_bank.toml, which run DRC (the
-kit's KLayout deck), LVS and the extraction check as well. `make netlists` also folds the fingers
-one by one (build/fingers), which the row open_loop_range_fingers simulates.
+kit's KLayout deck), LVS and the extraction check as well. The deck's TM2.bR (5 um beside a
+TopMetal2 line wider than 5 um over a run past 50 um) is run as a shielded separation of TopMetal2
+from its own wide part, which hides the pairs it is meant to find, so it reports nothing; no CI step
+checks that rule in another way. The same separation run unshielded by hand in KLayout gives no
+pair on either block as drawn now. The bank keeps the rule by construction: supply buses 5 um
+apart and MIM straps 5.1 um apart. `make netlists` also folds the fingers one by one
+(build/fingers), which the row open_loop_range_fingers simulates.
 
 | block | size | drawn devices | device lines after folding |
 | --- | --- | --- | --- |
