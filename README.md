@@ -29,8 +29,8 @@ efficiency figure, because the patch makes the 1.2 V rail from the store.
 
 ## Results
 
-The figures below come from one `.ci/run` of commit 8a73f2e in a clean clone on 8 cores, which took
-105 minutes and 722 CPU-minutes. The drawn stage and bank enter every row as their extraction (Magic,
+The figures below come from one `.ci/run` of commit ac90379 in a clean clone on 8 cores, which took
+103 minutes and 720 CPU-minutes. The drawn stage and bank enter every row as their extraction (Magic,
 capacitance only, each switch folded into its drawn generator instances), and every other block is
 its schematic (hand-written SPICE with kit junction areas and estimated wire loads).
 open_loop_range_fingers runs the open-loop bench again with every extracted finger its own device. The schematic column gives the figure before the layout,
@@ -42,7 +42,7 @@ power-down release. The model rows compare the real-number model with the transi
 logic and flow rows judge the control logic itself. Stretch rows are printed and gate nothing.
 The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
 
-| row | limit | extracted stage and bank (8a73f2e) | schematic (f4c475c) | bench and points |
+| row | limit | extracted stage and bank (ac90379) | schematic (f4c475c) | bench and points |
 | --- | --- | --- | --- | --- |
 | function_typical | 11 to 13 dBm | 11.62 dBm (tt vdd=2.0) | 12.15 dBm | loop, 1 point |
 | function_corners | at least 1 | 1 at every point | 1 at every point | loop, 9 points |
@@ -50,7 +50,7 @@ The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
 | closed_loop_power_mismatch | 11 to 13 dBm | 11.43 to 12.63 dBm (tt vdd=1.5 sample 1; tt vdd=2.5 sample 1) | 11.33 to 12.32 dBm | loop, 6 points |
 | pretrim_power (stretch) | 11 to 13 dBm | 11.09 to 13.61 dBm (ff vdd=2.0; ss vdd=2.0), not met | 10.65 to 13.55 dBm, not met | loop, 3 points |
 | open_loop_range | at least 6 dB | 6.12 dB (tt vdd=2.0) | 6.44 dB | openloop, 1 point |
-| open_loop_range_fingers | at least 6 dB | 6.03 dB (tt vdd=2.0) | | openloop_fingers, 1 point |
+| open_loop_range_fingers | at least 6 dB | 6.02 dB (tt vdd=2.0) | | openloop_fingers, 1 point |
 | efficiency_low_store | at least 15 % | 8.06 to 10.82 % (ff vdd=1.5; ss vdd=1.5), not met | 7.42 to 10.36 %, not met | loop, 3 points |
 | settle_time | at most 1000 ns | 53.88 to 499.6 ns (ff vdd=2.5; ff vdd=1.5) | 313.5 to 558.4 ns | loop, 6 points |
 | powerdown_current | at most 1 uA | 0.093 uA (ff) | 0.0922 uA | pdown, 1 point |
@@ -59,13 +59,13 @@ The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
 | efficiency_typical (stretch) | at least 25 % | 7.92 % (tt vdd=2.0), not met | 7.52 %, not met | loop, 1 point |
 | closed_loop_power_tight (stretch) | 11.5 to 12.5 dBm | 11.62 to 11.75 dBm (tt vdd=2.0; tt vdd=2.5) | 12.08 to 12.38 dBm | loop, 3 points |
 | bias_startup | at most 300 ns | 110.6 to 218.9 ns (ff vdd=2.5; ss vdd=1.5) | same | startup, 6 points |
-| model_agreement | at most 0.5 dB | 0.085 to 0.292 dB (tt; ss) | | model, 3 points |
+| model_agreement | at most 0.5 dB | 0.075 to 0.303 dB (tt; ss) | | model, 3 points |
 | logic_bench | at most 0 | 0 (tt) | | logic, 1 point |
 | logic_reset | at most 0 | 0 (tt) | | logic, 1 point |
 | flow_violations | at most 0 | 0 (tt) | | flow, 1 point |
 | flow_slack_slow | at least 0 ns | 0.376 ns (tt) | | flow, 1 point |
 | flow_slack_fast | at least 0 ns | 0.129 ns (tt) | | flow, 1 point |
-| model_bank_steps | at most 0.14 LSB | 0.012 to 0.041 LSB (ff; tt) | | model, 3 points |
+| model_bank_steps | at most 0.14 LSB | 0.064 to 0.098 LSB (ff; tt) | | model, 3 points |
 | detector_settling | at most 0.19 dB | 0.017 to 0.098 dB (ff; ss) | 0.027 to 0.163 dB | openloop, 2 points |
 | noise_budget | at most 280 uV | 209.2 to 242.4 uV (ss; ff) | same | det_noise, 3 points |
 | noise_trip_share | at most 0.1 dB | 0.044 to 0.046 dB (tt; ff) | same | det_noise, 3 points |
@@ -82,7 +82,7 @@ The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
 | driver_duty_p | 47 to 53 % | 50.11 to 51.87 % (tt; ff) | same | drv_edges, 3 points |
 | driver_phase | 175 to 185 deg | 179.9 deg at every corner | same | drv_edges, 3 points |
 | driver_skew | at most 5 ps | 0.570 to 1.19 ps (ss; ff) | same | drv_edges, 3 points |
-| supply_ripple | at most 50 mV | 12.25 to 32.33 mV (ss; ff) | 11.4 to 23.8 mV | openloop, 2 points |
+| supply_ripple | at most 50 mV | 12.25 to 32.48 mV (ss; ff) | 11.4 to 23.8 mV | openloop, 2 points |
 | level_shifter_rise | at most 3 ns | 0.493 to 1.12 ns (ff; ss) | same | ls_flip, 3 points |
 | level_shifter_fall | at most 3 ns | 0.770 to 1.73 ns (ff; ss) | same | ls_flip, 3 points |
 | comparator_noise | at most 280 uV | 135.5 to 193.7 uV (ss; ff) | same | cmp_noise, 3 points |
@@ -93,7 +93,7 @@ The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
 The drawn blocks' own configurations judge one figure that each block sets alone, on its extraction,
 and both end in SIGNOFF PASS with DRC, LVS and the extraction check:
 
-| configuration and row | limit | extracted (8a73f2e) | schematic | bench |
+| configuration and row | limit | extracted (ac90379) | schematic | bench |
 | --- | --- | --- | --- | --- |
 | gigtune_pa, stage_power (fundamental into C_F and twice the primary's impedance, 1.5 V store) | at least 11.1 dBm | 12.64 to 13.07 dBm (ss; ff) | 11.61 to 12.23 dBm | pa, 3 points |
 | gigtune_bank, bank_steps (largest code step of the series capacitance off one LSB) | at most 0.14 LSB | 0.062 to 0.067 LSB (ss; ff) | 0.092 to 0.117 LSB | bank, 3 points |
@@ -198,9 +198,9 @@ everything that failed is on the pending list.
 
 `.ci/run` runs `make test`, draws and extracts the stage and the bank (`make netlists`), and then
 runs `signoff run` on every configuration in `signoff/` (the macro, `gigtune_bank` and
-`gigtune_pa`), printing the minutes and CPU-minutes that each took. The run of 8a73f2e in a clean
-clone took 105 minutes and 722 CPU-minutes on 8 cores, against CI's limit of 120. The macro's rows
-took 88 minutes of it, and its planted faults 15. The run of 6d3d52f had taken 54 minutes and 352
+`gigtune_pa`), printing the minutes and CPU-minutes that each took. The run of ac90379 in a clean
+clone took 103 minutes and 720 CPU-minutes on 8 cores, against CI's limit of 120. The macro's rows
+took 88 minutes of it, and its planted faults 14. The run of 6d3d52f had taken 54 minutes and 352
 CPU-minutes. A loop point now costs 28 to 41 CPU-minutes against the 22 to 25 of the design notes'
 budget, while a held-code run on this machine took the same time with each switch summed into one
 device and folded into its drawn instances (about 105 s for 60 ns), so the folding does not explain
@@ -209,7 +209,7 @@ points make most of the rows' cost, each a trim table, a run that holds the two 
 trip while IREF ramps, and a closed loop that ends once its code holds (`doc/design_notes.md`, "A
 loop point's budget"). The model bench's runs come after them, and the planted bank fault runs the
 model bench again at every corner once the rows are done. On a machine with 2 cores the same work
-needs about 722 / 2, roughly 360 minutes, which is far more than CI's limit of 120, so CI does not
+needs about 720 / 2, roughly 360 minutes, which is far more than CI's limit of 120, so CI does not
 finish there.
 
 ## Layout of the tree

@@ -80,7 +80,7 @@ REF follows the detector's drift with the store and temperature.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 8a73f2e in a clean clone, unless the table
+Every figure below comes from the `.ci/run` of commit ac90379 in a clean clone, unless the table
 names another run. "Extracted" means that the stage and the bank are their Magic extraction, each
 switch folded into its drawn generator instances, and every other block its schematic. "Model" means the real-number model with parameters fitted from
 that run's own transistor tables. Corners are tt (2.0 V, 27 C), ss (1.5 V, -20 C) and ff (2.5 V,
@@ -93,7 +93,7 @@ their points.
 | closed-loop power with mismatch, own trim | 11 to 13 dBm | 11.43 to 12.63 dBm | 6 (tt, 3 samples at 1.5 and 2.5 V) | extracted |
 | power at typical, 2.0 V | 11 to 13 dBm | 11.62 dBm at code 001 | 1 | extracted |
 | power before trim, with the typical part's reference | printed | 11.09 (ff) to 13.61 dBm (ss) | 3 at 2.0 V | extracted |
-| open-loop range, code 111 over 000 | at least 6 dB | 6.12 dB, and 6.03 dB with every extracted finger its own device | tt, 2.0 V | extracted |
+| open-loop range, code 111 over 000 | at least 6 dB | 6.12 dB, and 6.02 dB with every extracted finger its own device | tt, 2.0 V | extracted |
 | efficiency at 1.5 V, closed loop | at least 15 % | 8.06 (ff) to 10.82 % (ss), not met | 3 | extracted |
 | efficiency at 2.0 V, typical (stretch) | at least 25 % | 7.92 %, not met | 1 | extracted |
 | settling from power-down release | at most 1000 ns | 53.9 (ff, 2.5 V) to 499.6 ns (ff, 1.5 V) | 6 | extracted |
@@ -101,8 +101,8 @@ their points.
 | analog current but driver and stage | at most 500 uA | 291.8 uA | tt | extracted |
 | largest voltage across any device, 8 codes | at most 3.6 V | 3.56 V | ff | extracted |
 | bias start-up from release | at most 300 ns | 110.6 to 218.9 ns | 6 | extracted |
-| model against transistors, power per code | at most 0.5 dB | 0.075 (tt) to 0.302 dB (ss) | 3 | model against extracted |
-| bank steps in the model's fitted law | at most 0.14 LSB | 0.063 (ff) to 0.097 LSB (tt) | 3 | model |
+| model against transistors, power per code | at most 0.5 dB | 0.075 (tt) to 0.303 dB (ss) | 3 | model against extracted |
+| bank steps in the model's fitted law | at most 0.14 LSB | 0.064 (ff) to 0.098 LSB (tt) | 3 | model |
 | logic bench around the model, failed checks | 0 | 0 | 1 | model and RTL |
 | unknown outputs after reset | 0 | 0 | 1 | RTL |
 | routing and DRC violations of the logic | 0 | 0 | 1 | routed logic |
@@ -155,9 +155,9 @@ transistors'. It is the only view that runs a whole discharge of the store.
 
 | corner | model against transistors | fitted C_F, bits 0, 1, 2 (fF) | fixed and unit time constants (ps) | comparator noise |
 | --- | --- | --- | --- | --- |
-| tt, 2.0 V | 0.075 dB | 1351, 111, 216, 423 | 18.2, 6.2 | 163 uV rms |
-| ss, 1.5 V | 0.302 dB | 1380, 102, 200, 392 | 19.7, 7.2 | 140 uV rms |
-| ff, 2.5 V | 0.091 dB | 1286, 102, 200, 395 | 20.0, 5.1 | 196 uV rms |
+| tt, 2.0 V | 0.075 dB | 1351, 111, 216, 424 | 18.2, 6.2 | 163 uV rms |
+| ss, 1.5 V | 0.303 dB | 1380, 102, 200, 392 | 19.7, 7.2 | 140 uV rms |
+| ff, 2.5 V | 0.091 dB | 1286, 102, 200, 396 | 20.0, 5.2 | 196 uV rms |
 
 A discharge burst takes a 1 mF store (0.2 ohm ESR) from 2.5 to 1.5 V with the loop running. The
 patch's present design, an ideal LDO to 1.5 V ahead of the same stage with a fixed match (the code
@@ -166,9 +166,9 @@ store voltage. Transmit time at 11 dBm or more per joule that the store gives up
 
 | corner | gigtune | LDO patch | ratio | burst | steps | outside the window |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 5.37 s/J | 4.99 s/J (code 011, 11.63 dBm) | 1.076 | 10.73 ms | 3 | 0 |
+| tt | 5.37 s/J | 4.99 s/J (code 011, 11.63 dBm) | 1.077 | 10.73 ms | 3 | 0 |
 | ss | 6.19 s/J | 5.90 s/J (code 011, 11.69 dBm) | 1.049 | 12.38 ms | 3 | 0 |
-| ff | 4.40 s/J | 4.04 s/J (code 100, 11.74 dBm) | 1.089 | 8.80 ms | 4 | 0.25 us, wake-up |
+| ff | 4.40 s/J | 4.04 s/J (code 100, 11.74 dBm) | 1.090 | 8.80 ms | 4 | 0.25 us, wake-up |
 
 The gain over the LDO patch is 5 to 9 %, well short of the 1/0.75 that the LDO's own loss would
 suggest, because the drive chain draws about two thirds of the store power and is fed through the
