@@ -200,8 +200,10 @@ everything that failed is on the pending list.
 runs `signoff run` on every configuration in `signoff/` (the macro, `gigtune_bank` and
 `gigtune_pa`), printing the minutes and CPU-minutes that each took. The run of ac90379 in a clean
 clone took 103 minutes and 720 CPU-minutes on 8 cores, against CI's limit of 120. The macro's rows
-took 88 minutes of it, and its planted faults 14. The run of 6d3d52f had taken 54 minutes and 352
-CPU-minutes. A loop point now costs 28 to 41 CPU-minutes against the 22 to 25 of the design notes'
+took 88 minutes of it, and its planted faults 14. A run of 59ab7c5, whose benches and netlists are
+the same, gave the same figures on the same machine in 123 minutes and 860 CPU-minutes, over that
+limit, so the run's length on 8 cores follows the machine's speed and does not stay inside the
+limit. The run of 6d3d52f had taken 54 minutes and 352 CPU-minutes. A loop point now costs 28 to 41 CPU-minutes against the 22 to 25 of the design notes'
 budget, while a held-code run on this machine took the same time with each switch summed into one
 device and folded into its drawn instances (about 105 s for 60 ns), so the folding does not explain
 the growth, and it was not traced further. Fifteen closed-loop
