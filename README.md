@@ -203,8 +203,8 @@ clone took 103 minutes and 720 CPU-minutes on 8 cores, against CI's limit of 120
 took 88 minutes of it, and its planted faults 14. A run of 59ab7c5, whose benches and netlists are
 the same, gave the same figures on the same machine in 123 minutes and 860 CPU-minutes, over that
 limit, so the run's length on 8 cores follows the machine's speed and does not stay inside the
-limit. The run of 6d3d52f had taken 54 minutes and 352 CPU-minutes. A loop point now costs 28 to 41 CPU-minutes against the 22 to 25 of the design notes'
-budget, while a held-code run on this machine took the same time with each switch summed into one
+limit. The run of 6d3d52f had taken 54 minutes and 352 CPU-minutes. A loop point now costs 28 to
+41 CPU-minutes against the 22 to 25 of the design notes' budget, while a held-code run on this machine took the same time with each switch summed into one
 device and folded into its drawn instances (about 105 s for 60 ns), so the folding does not explain
 the growth, and it was not traced further. Fifteen closed-loop
 points make most of the rows' cost, each a trim table, a run that holds the two codes around the
